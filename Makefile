@@ -6,14 +6,15 @@ LEVELS := caval_tree caval_core
 NETLISTS := $(LEAVES:%=build/%.spice) $(LEVELS:%=build/%.spice)
 XSCHEM := HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
   --tcl 'set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 
 BENCHES := taps codes psrr noise settle loop startup current function rewrite
 SIGNOFF_JOBS ?= 7
 
-.PHONY: all netlists sim test diagnostics clean
+.PHONY: all netlists layout layout-plot sim test diagnostics clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -31,6 +32,20 @@ $(LEVELS:%=build/%.spice): build/%.spice: xschem/%.sch xschem/%.sym $(LEAVES:%=x
 build/xschem-home/.xschem:
 	mkdir -p $@ build/levels
 
+# drawn string: GDS, placement and jump report
+layout: build/layout/caval_string.gds
+
+build/layout/caval_string.gds: layout/caval_string.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/caval_string.tcl < /dev/null > magic.log 2>&1 \
+	  || { tail -5 magic.log; exit 1; }
+	@sed -n '/^jump/p' build/layout/magic.log
+	@test -s $@ || { tail -5 build/layout/magic.log; echo "layout: magic wrote no GDS"; exit 1; }
+
+# plot of the drawn string, committed
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/caval_string.gds doc/img/caval_string.png
+
 # benches at the typical corner, then the table
 sim: netlists
 	signoff sim signoff/caval.toml $(BENCHES) --corner tt -j $(SIGNOFF_JOBS) --out build/signoff/sim
@@ -40,10 +55,11 @@ sim: netlists
 diagnostics: netlists
 	signoff sim benches/diagnostics/diagnostics.toml rail --corner tt -j $(SIGNOFF_JOBS) --out build/signoff/diagnostics
 
-# what CI runs: the unit tests, the whole sign-off, then the open items
-test: netlists
+# what CI runs: the unit tests, both sign-offs whole, then the open items
+test: netlists layout
 	python3 -m pytest -q
 	status=0; signoff run signoff/caval.toml -j $(SIGNOFF_JOBS) || status=$$?; \
+	  signoff run signoff/caval_string.toml -j $(SIGNOFF_JOBS) || status=$$?; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
