@@ -2,7 +2,7 @@
 
 .subckt caval_dac vdd vss vref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ready out
 
-* filtered rail for the code buffers and the tree n-wells
+* filtered rail for the code buffers
 xrail vdd vsw vss caval_rail
 
 * code buffers
@@ -18,7 +18,7 @@ xbuf8 code8 s8 sb8 vsw vss caval_codebuf
 xbuf9 code9 s9 sb9 vsw vss caval_codebuf
 
 * ladder, string and tree
-xcore vref vss vsw s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 tap caval_core
+xcore vref vss s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 tap caval_core
 
 * bias and unity-gain buffer
 xbias ibias ready vdd vss caval_bias

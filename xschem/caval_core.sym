@@ -17,9 +17,6 @@ T {vref} -95 5 0 0 0.15 0.15 {}
 L 7 -120 30 -100 30 {}
 B 5 -122.5 27.5 -117.5 32.5 {name=vss dir=inout}
 T {vss} -95 25 0 0 0.15 0.15 {}
-L 7 -120 50 -100 50 {}
-B 5 -122.5 47.5 -117.5 52.5 {name=vsw dir=inout}
-T {vsw} -95 45 0 0 0.15 0.15 {}
 L 7 -120 70 -100 70 {}
 B 5 -122.5 67.5 -117.5 72.5 {name=s[9:0] dir=in}
 T {s[9:0]} -95 65 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 150 100 150 {}
-L 4 -100 -10 -100 150 {}
-L 4 100 -10 100 150 {}
+L 4 -100 170 100 170 {}
+L 4 -100 -10 -100 170 {}
+L 4 100 -10 100 170 {}
 L 7 -120 10 -100 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=a0 dir=inout}
 T {a0} -95 5 0 0 0.15 0.15 {}
@@ -27,10 +27,13 @@ L 7 -120 90 -100 90 {}
 B 5 -122.5 87.5 -117.5 92.5 {name=sb dir=in}
 T {sb} -95 85 0 0 0.15 0.15 {}
 L 7 -120 110 -100 110 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=vsw dir=inout}
-T {vsw} -95 105 0 0 0.15 0.15 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=nwell dir=inout}
+T {nwell} -95 105 0 0 0.15 0.15 {}
 L 7 -120 130 -100 130 {}
-B 5 -122.5 127.5 -117.5 132.5 {name=vss dir=inout}
-T {vss} -95 125 0 0 0.15 0.15 {}
-T {@symname} -50 155 0 0 0.2 0.2 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=pwell dir=inout}
+T {pwell} -95 125 0 0 0.15 0.15 {}
+L 7 -120 150 -100 150 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=vss dir=inout}
+T {vss} -95 145 0 0 0.15 0.15 {}
+T {@symname} -50 175 0 0 0.2 0.2 {}
 T {@name} -50 -30 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 130 100 130 {}
-L 4 -100 -10 -100 130 {}
-L 4 100 -10 100 130 {}
+L 4 -100 150 100 150 {}
+L 4 -100 -10 -100 150 {}
+L 4 100 -10 100 150 {}
 L 7 -120 10 -100 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=in[1023:0] dir=inout}
 T {in[1023:0]} -95 5 0 0 0.15 0.15 {}
@@ -24,10 +24,13 @@ L 7 -120 70 -100 70 {}
 B 5 -122.5 67.5 -117.5 72.5 {name=sb[9:0] dir=in}
 T {sb[9:0]} -95 65 0 0 0.15 0.15 {}
 L 7 -120 90 -100 90 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=vsw dir=inout}
-T {vsw} -95 85 0 0 0.15 0.15 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=nwell dir=inout}
+T {nwell} -95 85 0 0 0.15 0.15 {}
 L 7 -120 110 -100 110 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=vss dir=inout}
-T {vss} -95 105 0 0 0.15 0.15 {}
-T {@symname} -50 135 0 0 0.2 0.2 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=pwell dir=inout}
+T {pwell} -95 105 0 0 0.15 0.15 {}
+L 7 -120 130 -100 130 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=vss dir=inout}
+T {vss} -95 125 0 0 0.15 0.15 {}
+T {@symname} -50 155 0 0 0.2 0.2 {}
 T {@name} -50 -30 0 0 0.2 0.2 {}
