@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 BENCHES := taps codes psrr noise settle loop startup current function rewrite
 SIGNOFF_JOBS ?= 7
 
-.PHONY: all netlists layout layout-plot sim test diagnostics clean
+.PHONY: all netlists layout layout-plot sim test diagnostics crossings clean
 
 all: netlists layout
 
@@ -51,9 +51,17 @@ sim: netlists
 	signoff sim signoff/caval.toml $(BENCHES) --corner tt -j $(SIGNOFF_JOBS) --out build/signoff/sim
 	cat build/signoff/sim/spec/table.md
 
-# runs kept outside CI: rail coupling with vsw joined to vdd and filtered, at tt
+# runs kept outside CI: rail coupling at tt, and the tree path at codes 0, 512 and 1023
 diagnostics: netlists
 	signoff sim benches/diagnostics/diagnostics.toml rail --corner tt -j $(SIGNOFF_JOBS) --out build/signoff/diagnostics
+	signoff sim benches/diagnostics/diagnostics.toml path --corner tt,ss_cold,ff_hot -j $(SIGNOFF_JOBS) --out build/signoff/path
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high,ss_cold_high,ss_hot_low
+crossings: netlists layout
+	signoff sim benches/diagnostics/crossings.toml taps loop startup psrr noise function --corner $(CROSSINGS) \
+	  --samples 1 --at ramp_us=1 -j $(SIGNOFF_JOBS) --out build/signoff/crossings
+	cat build/signoff/crossings/spec/table.md
 
 # what CI runs: the unit tests, both sign-offs whole, then the open items
 test: netlists layout

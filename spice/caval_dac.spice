@@ -27,6 +27,9 @@ xota tap buffer buffer ibias vdd vss caval_ota
 * post-filter
 xfilter buffer out vss caval_filter
 
+* start the buffer and the filter at mid-window, because from zero the whole DAC needs gmin stepping
+.nodeset v(tap)=0.875 v(buffer)=0.875 v(out)=0.875
+
 * estimated top-level wiring
 cwtap tap vss 50f
 cwbias ibias vss 50f

@@ -2,7 +2,7 @@
 
 Caval is a 10-bit voltage DAC on SKY130 that sets the reference of a SiPM bias regulator. Its output spans 0.750 V to 1.000 V in steps of 244.14 uV. The regulator multiplies its reference by 30 to 50, so one LSB moves the SiPM overvoltage by 7.3 to 12.2 mV and the DAC's noise and supply ripple reach the sensor 30 to 50 times larger. Caval shares its 1.8 V rail with the front-end's readout logic.
 
-A 1.2 V reference feeds a window ladder that holds a string of 1,024 res_high_po units between 0.750 V and 1.000 V. A binary tree of CMOS transmission gates picks one tap, a two-stage Miller OTA buffers it at unity gain, and a passive RC post-filter follows the buffer. The post-filter is the design's technique: its corner, set by Rf = 770 kOhm with Cf = 200 pF and the 20 pF pin, is near 1 kHz, as low as the 2 ms settling time allows, so the buffer's and the string's wideband noise and the ripple that the buffer passes are attenuated before they reach the regulator. The code buffers and the tree's n-wells run from vsw, a branch of the rail filtered by caval_rail, because the tree's gates would otherwise couple the readout logic's ripple into the string.
+A 1.2 V reference feeds a window ladder that holds a string of 1,024 res_high_po units between 0.750 V and 1.000 V. A binary tree of CMOS transmission gates picks one tap, a two-stage Miller OTA buffers it at unity gain, and a passive RC post-filter follows the buffer. The post-filter is the design's technique: its corner, set by Rf = 770 kOhm with Cf = 200 pF and the 20 pF pin, is near 1 kHz, as low as the 2 ms settling time allows, so the buffer's and the string's wideband noise and the ripple that the buffer passes are attenuated before they reach the regulator. The code buffers run from vsw, a branch of the rail filtered by caval_rail, because the tree's gates would otherwise couple the readout logic's ripple into the string. The tree's wells sit on the window's ends, its NMOS in a deep n-well with the p-well on tap[0] and its PMOS n-well on tap[1024], so that no switch sees more than 0.25 V of body bias and the tree conducts at the slow, cold corner.
 
 ```
 vref 1.2 V -- ladder top -- tap[1024] 1.000 V
@@ -13,7 +13,7 @@ tap[1023:0] --> tree 1024:1 --> OTA (unity gain) --> Rf --+--> out --> regulator
                   ^ s[9:0], sb[9:0]     ^ ibias           Cf
 code[9:0] --> code buffers             bias --> ready      |
                   ^ vsw                                   vss
-vdd 1.8 V --> caval_rail --> vsw (code buffers, tree n-wells)
+vdd 1.8 V --> caval_rail --> vsw (code buffers)
 ```
 
 ## Results
@@ -62,11 +62,11 @@ Leaf cells are xschem schematics under xschem/, each size with its reason beside
 
 | Cell | View | Ports | Content |
 |---|---|---|---|
-| caval_ladder | xschem leaf | vref, lo, hi, vss | res_high_po 2.85 um wide: 764 kOhm below the string, 204 kOhm above |
-| caval_string | xschem leaf | tap[1024:0], vss | 1,024 res_high_po units, 5.73 um x 3.1 um, each its own instance |
-| caval_mux2 | xschem leaf | a0, a1, y, s, sb, vsw, vss | two transmission gates, nfet_01v8_lvt and pfet_01v8 1 um / 0.15 um |
-| caval_tree | xschem bus level | in[1023:0], y, s[9:0], sb[9:0], vsw, vss | 1,023 caval_mux2 in ten levels, bit 0 at the leaves |
-| caval_core | xschem bus level | vref, vss, vsw, s[9:0], sb[9:0], y | ladder, string and tree |
+| caval_ladder | xschem leaf | vref, lo, hi, vss | res_high_po segments 2.85 um x 3.1 um, the unit's length: 1,536 below the string and 410 above |
+| caval_string | xschem leaf, drawn | tap[1024:0], vss | 1,024 res_high_po units, 5.73 um x 3.1 um, each its own instance; drawn by layout/caval_string.tcl |
+| caval_mux2 | xschem leaf | a0, a1, y, s, sb, nwell, pwell, vss | two transmission gates, nfet_01v8_lvt in a deep n-well and pfet_01v8, 3 um / 0.15 um |
+| caval_tree | xschem bus level | in[1023:0], y, s[9:0], sb[9:0], nwell, pwell, vss | 1,023 caval_mux2 in ten levels, bit 0 at the leaves |
+| caval_core | xschem bus level | vref, vss, s[9:0], sb[9:0], y | ladder, string and tree, with the tree's p-well on tap[0] and its n-well on tap[1024] |
 | caval_codebuf | xschem leaf | d, s, sb, vsw, vss | two inverters on vsw, hvt PMOS 2 um / 0.35 um so that their leakage does not droop vsw |
 | caval_rail | xschem leaf | vdd, vsw, vss | 3.2 MOhm res_high_po into a 500 pF MOS reservoir, with a diode that charges vsw at power-up |
 | caval_ota | xschem leaf | inp, inn, out, ibias, vdd, vss | two-stage Miller OTA, nfet_01v8_lvt input pair 80 um / 2 um |
