@@ -58,8 +58,8 @@ cwout out 0 100f
 cpin out 0 20p
 rpin out 0 1g
 
-* start the operating point with the rail up, so that it converges without gmin stepping
-.nodeset v(vsw)={vdd}
+* start the buffer and the filter at mid-window, as caval_dac does
+.nodeset v(tap)=0.875 v(buffer)=0.875 v(out)=0.875
 
 * Tian probe: series voltage and shunt current at the inverting input
 vprobe feedback buffer dc 0 ac 0

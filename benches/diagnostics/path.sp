@@ -51,7 +51,6 @@ cy y 0 0.6p
 * test current into the tree output
 itest 0 y dc 0 ac 1
 
-.nodeset v(vsw)={vdd}
 .csparam supply = {vdd}
 
 .control

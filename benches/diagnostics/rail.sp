@@ -42,8 +42,6 @@ xbufb9 code9 sb9 sbb9 vswb 0 caval_codebuf
 xcoreb vref 0 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 sbb9 sbb8 sbb7 sbb6 sbb5 sbb4 sbb3 sbb2 sbb1 sbb0 yb caval_core
 cyb yb 0 0.6p
 
-.nodeset v(vswb)={vdd}
-
 .control
 op
 echo "rail: taps $&v(xcorea.tap_512_) V and $&v(xcoreb.tap_512_) V, vsw $&v(vswb) V"
