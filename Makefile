@@ -46,9 +46,9 @@ build/layout/caval_string.gds: layout/caval_string.tcl
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/caval_string.gds doc/img/caval_string.png
 
-# benches at the typical corner, then the table
+# quick look: benches at the typical corner without mismatch, then the table
 sim: netlists
-	signoff sim signoff/caval.toml $(BENCHES) --corner tt -j $(SIGNOFF_JOBS) --out build/signoff/sim
+	signoff sim signoff/caval.toml $(BENCHES) --corner tt --samples 0 -j $(SIGNOFF_JOBS) --out build/signoff/sim
 	cat build/signoff/sim/spec/table.md
 
 # runs kept outside CI: rail coupling at tt, and the tree path at codes 0, 512 and 1023

@@ -2,7 +2,6 @@ caval current
 * idle supply current at mid-code, averaged over a transient
 
 .include $ROOT/benches/include/dac.sp
-.include $ROOT/benches/include/nodeset.sp
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -14,7 +13,6 @@ vref vref 0 {vref}
 .save v(out) v(ready) v(xdac.ibias) v(vdd) i(vdd) i(vref)
 
 .control
-op
 tran 1u 200u 0 2u
 
 * check the bias is up through the whole run

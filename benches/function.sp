@@ -2,7 +2,6 @@ caval function
 * codes 0, 512 and 1023 written with real edges, error against 0.750 V + code x 244.14 uV
 
 .include $ROOT/benches/include/dac.sp
-.include $ROOT/benches/include/nodeset.sp
 
 * errors are read to 0.1 mV
 .options reltol=1e-4
@@ -28,20 +27,22 @@ vbit8 low bit8 0
 .save v(out) v(ready) v(xdac.ibias) v(vdd)
 
 .control
-op
 
-* check the bias is up before writing
-echo "function: ready $&v(ready) V, bias gate $&v(xdac.ibias) V"
-if v(ready) < 0.9 * v(vdd)
+* Each code is read after 2.4 ms, when the output has settled, so steps of up to 20 us suffice.
+tran 1u 5.2m 0 20u
+
+* check the bias was up before the first write, on the transient's own operating point
+let ready_start = v(ready)[0]
+let bias_start = v(xdac.ibias)[0]
+echo "function: ready $&ready_start V, bias gate $&bias_start V"
+if ready_start < 0.9 * v(vdd)[0]
   echo "function: error: bias is not up"
   quit
 end
-if v(xdac.ibias) < 0.3
+if bias_start < 0.3
   echo "function: error: no bias current"
   quit
 end
-
-tran 1u 5.2m 0 5u
 
 * read each code 2.4 ms after its write
 meas tran out0 find v(out) at=0.2m

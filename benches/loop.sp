@@ -112,14 +112,15 @@ while n < 3
     quit
   end
 
-  * voltage injection, then current injection
+  * Voltage injection, then current injection. The crossing lies between 1 and 3 MHz at tt and
+  * ss_cold, so ten points a decade up to 100 MHz are enough for the margin.
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
-  ac dec 20 10 1g
+  ac dec 10 10 100meg
   set voltage = $curplot
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
-  ac dec 20 10 1g
+  ac dec 10 10 100meg
   set current = $curplot
 
   * return ratio from both runs

@@ -2,7 +2,6 @@ caval noise
 * output noise at mid-code from .noise, filter kT/C included
 
 .include $ROOT/benches/include/dac.sp
-.include $ROOT/benches/include/nodeset.sp
 
 * the small-signal analysis linearises an operating point read to 1 uV
 .options reltol=1e-6
@@ -37,7 +36,7 @@ if error > 5e-3
 end
 
 * integrated output noise, 1 Hz to 10 MHz
-noise v(out) vref dec 20 1 10meg 1
+noise v(out) vref dec 10 1 10meg 1
 setplot noise2
 let vn = onoise_total * 1e6
 echo "vn_uv = $&vn"

@@ -2,7 +2,6 @@ caval psrr
 * rejection of the 1.8 V rail at mid-code, one vdd source on every vdd pin
 
 .include $ROOT/benches/include/dac.sp
-.include $ROOT/benches/include/nodeset.sp
 
 * the small-signal analysis linearises an operating point read to 1 uV
 .options reltol=1e-6

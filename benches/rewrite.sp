@@ -2,7 +2,6 @@ caval rewrite
 * ten quick full-scale writes, then settling after the last one, with the rail droop
 
 .include $ROOT/benches/include/dac.sp
-.include $ROOT/benches/include/nodeset.sp
 
 * settling is read to 10 uV
 .options reltol=1e-5
@@ -29,25 +28,34 @@ vbit9 step bit9 0
 .save v(out) v(ready) v(xdac.ibias) v(vdd) v(xdac.vsw)
 
 .control
-op
 
-* check the bias is up before writing
-let rail = v(xdac.vsw)
-echo "rewrite: ready $&v(ready) V, bias gate $&v(xdac.ibias) V, vsw $&rail V"
-if v(ready) < 0.9 * v(vdd)
+* The filter's 170 us sets the pace of the tail, so steps of up to 20 us follow it. The writes
+* themselves take steps of nanoseconds whatever the limit.
+tran 1u 2.65m 0 20u
+
+* check the bias was up before the writes, on the transient's own operating point
+let ready_start = v(ready)[0]
+let bias_start = v(xdac.ibias)[0]
+let rail = v(xdac.vsw)[0]
+echo "rewrite: ready $&ready_start V, bias gate $&bias_start V, vsw $&rail V"
+if ready_start < 0.9 * v(vdd)[0]
   echo "rewrite: error: bias is not up"
   quit
 end
-if v(xdac.ibias) < 0.3
+if bias_start < 0.3
   echo "rewrite: error: no bias current"
   quit
 end
+let points = length(time)
+echo "rewrite: $&points time points"
 
-tran 1u 2.65m 0 2u
-
-* deepest rail droop over the run
+* deepest rail droop over the run, on the solver's points
 let droop_mv = (v(xdac.vsw)[0] - vecmin(v(xdac.vsw))) * 1e3
 echo "vsw_droop_mv = $&droop_mv"
+
+* The last point outside the band is read on a 1 us grid, interpolated linearly between the
+* solver's points, so the time resolves to 1 us whatever the step.
+linearize v(out)
 
 * settling after the last write at 150 us, final value 2.5 ms later
 let band = 122.07e-6

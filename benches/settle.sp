@@ -2,7 +2,6 @@ caval settle
 * full-scale step, code 0 to 1023 and back, settling to 0.5 LSB
 
 .include $ROOT/benches/include/dac.sp
-.include $ROOT/benches/include/nodeset.sp
 
 * settling is read to 10 uV
 .options reltol=1e-5
@@ -27,20 +26,29 @@ vbit9 step bit9 0
 .save v(out) v(ready) v(xdac.ibias) v(vdd)
 
 .control
-op
 
-* check the bias is up before the step
-echo "settle: ready $&v(ready) V, bias gate $&v(xdac.ibias) V, output $&v(out) V"
-if v(ready) < 0.9 * v(vdd)
+* The filter's 170 us sets the pace of the tail, so steps of up to 20 us follow it.
+tran 1u 5.05m 0 20u
+
+* check the bias was up before the step, on the transient's own operating point
+let ready_start = v(ready)[0]
+let bias_start = v(xdac.ibias)[0]
+let out_start = v(out)[0]
+echo "settle: ready $&ready_start V, bias gate $&bias_start V, output $&out_start V"
+if ready_start < 0.9 * v(vdd)[0]
   echo "settle: error: bias is not up"
   quit
 end
-if v(xdac.ibias) < 0.3
+if bias_start < 0.3
   echo "settle: error: no bias current"
   quit
 end
+let points = length(time)
+echo "settle: $&points time points"
 
-tran 1u 5.05m 0 2u
+* The last point outside the band is read on a 1 us grid, interpolated linearly between the
+* solver's points, so the time resolves to 1 us whatever the step.
+linearize v(out)
 
 * final values 2.5 ms after each edge, band of 0.5 LSB
 let band = 122.07e-6

@@ -17,8 +17,15 @@ vref vref 0 {vref}
 .save v(out) v(ready) v(xdac.ibias) v(vdd) v(xdac.vsw)
 
 .control
+
+* The edge of ready during a slow ramp follows how finely the ramp is solved, and 20 us steps
+* moved it by 2 % at ss_cold. A slow ramp keeps 5 us steps, and a fast ramp takes 20 us.
 let stop = ramp + 4m
-tran 1u $&stop 0 5u
+let step = 20u
+if ramp > 100u
+  let step = 5u
+end
+tran 1u $&stop 0 $&step
 
 * bias up and ready risen at the end of the run
 let last = length(time) - 1
