@@ -59,9 +59,11 @@ diagnostics: netlists
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high,ss_cold_high,ss_hot_low
 crossings: netlists layout
-	signoff sim benches/diagnostics/crossings.toml taps loop startup psrr noise function --corner $(CROSSINGS) \
-	  --samples 1 --at ramp_us=1 -j $(SIGNOFF_JOBS) --out build/signoff/crossings
-	cat build/signoff/crossings/spec/table.md
+	signoff sim benches/diagnostics/crossings.toml taps loop psrr noise function --corner $(CROSSINGS) \
+	  --samples 0 -j $(SIGNOFF_JOBS) --out build/signoff/crossings
+	signoff sim benches/diagnostics/crossings.toml startup --corner $(CROSSINGS) --at ramp_us=1 \
+	  -j $(SIGNOFF_JOBS) --out build/signoff/crossings-startup
+	cat build/signoff/crossings/spec/table.md build/signoff/crossings-startup/spec/table.md
 
 # what CI runs: the unit tests, both sign-offs whole, then the open items
 test: netlists layout

@@ -3,9 +3,12 @@ Design review
 
 Before design work the plan was reviewed against the requirements alone, and each
 fault was shown by a concrete failing case worked by hand. A second review of the plan
-and the specification added cases S1 to S3. Each finding below gives the failing case,
-its severity, the fix or the reason for none, and the test or run that covers it. Results
-are from the schematic, at the run named in each row.
+and the specification added cases S1 to S3. After the first circuit, its own results gave
+cases C1 to C5, a review of the plan for the remaining work gave D1 to D5, and a review
+by reading of the change that moved the tree's wells gave T1 and T2. Each finding below
+gives the failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. Results are from the schematic unless a row says extracted, at the run
+named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +97,107 @@ are from the schematic, at the run named in each row.
        while it is high.
      - Not built yet. The rule is part of the logic's description in the README and
        the case is on the pending list.
+
+   * - C1
+     - The CI check of commit 1180e90 used about 386 CPU-minutes and 61 minutes on 8
+       cores. On two cores it would take about 190 minutes, over the 120-minute limit,
+       before the drawn string, the model, the logic and its flow are added.
+     - high
+     - Every whole-DAC run spends about 40 s expanding the kit's 4,100 MOSFET
+       subcircuits, which no setting changes, so the cuts go into what follows. The
+       operating points converge directly at every corner (C2), and the benches'
+       time steps, tolerances and frequency grids were cut where each figure moved by
+       under 1 %.
+     - CI_C1
+   * - C2
+     - At ss_cold the path from tap 512 to the tree output was 2.85 MOhm (130 kOhm at
+       code 0, 1.54 MOhm at code 1023), because both switches of every gate saw up to
+       0.9 V of body bias, and every whole-DAC operating point needed gmin stepping.
+     - medium
+     - The tree's NMOS sit in a deep n-well with their p-well on tap[0], and the PMOS
+       n-well and the deep n-well are on tap[1024], so no switch sees more than 0.25 V
+       of body bias. The switches are 3 um wide. Each block holds start values for
+       its own operating point (rail, bias, buffer, window ends and the tree's upper
+       five levels).
+     - Tree path diagnostic (make diagnostics, schematic): 5.6, 7.6 and 12.4 kOhm at
+       codes 0, 512 and 1023 at tt, 11.4, 67.0 and 163 kOhm at ss_cold, 4.2, 4.8 and
+       5.5 kOhm at ff_hot, against 100 kOhm at mid-code and 500 kOhm at the ends.
+       CI_C2
+   * - C3
+     - tap[0] fell by about 0.9 mV at ss_cold and by 2.3 mV at the crossing ss, -40 C,
+       res low (ladder and string alone), because a string unit has 24 % of its
+       resistance in contact heads without temperature coefficient or res corner, and
+       the long ladder segments had 0.2 %. With the filter divider and the buffer's
+       offset, code 0 would miss the 2.5 mV function limit there.
+     - medium
+     - The ladder is built from res_high_po segments 2.85 um x 3.1 um, the string
+       unit's length, 1,536 below the string and 410 above, so heads and bodies share
+       out almost as in a unit.
+     - CI_C3
+   * - C4
+     - Rejection of the rail was 58.6 dB at ss_cold, under the 66 dB stretch row.
+     - low
+     - CI_C4FIX
+     - CI_C4
+   * - C5
+     - make sim ran 30 taps samples and 5 codes samples, 15 minutes on 8 cores, for a
+       first look.
+     - low
+     - make sim runs every bench once at tt without mismatch (--samples 0). The
+       statistics stay in make test.
+     - make sim.
+   * - D1
+     - The chain's jumps between columns carry the string current, and capacitance-only
+       extraction cannot show them. Jumps of 1 to 31 pitches on met2 would bow the INL
+       by about 0.8 LSB.
+     - high
+     - Every jump is drawn with the same resistance: about 42 squares of met3 and met4
+       with identical via arrays. The layout script prints each jump's squares and
+       vias.
+     - Jump report of make layout: 41.96 to 42.05 squares a jump, 2.49 Ohm nominal and
+       3.69 Ohm at the high wiring corner. The wiring adds at most 0.019 LSB of DNL and
+       0.025 LSB of INL (Wiring of the drawn string, section DNL and INL of the wiring). One run with
+       resistance extraction at tt, outside CI, put every jump within 0.0001 LSB of the
+       others. The model that carries the wiring is not built yet.
+   * - D2
+     - The string's analog configuration needs a locked limits file of its own.
+     - medium
+     - The locked caval_string limits are copied unchanged and included by the string's
+       configuration.
+     - CI_D2
+   * - D3
+     - The same seed does not give the same string in a block deck of the string alone.
+     - high
+     - The string's block deck will keep every instance that precedes the string in
+       caval_dac, in order.
+     - Not built yet: the model and its bench are on the pending list.
+   * - D4
+     - The sign-off count left out the string's configuration, the planted faults, the
+       model, the logic and the flow.
+     - high
+     - One table in the README counts every run of both configurations from measured
+       seconds, faults included.
+     - CI_D4
+   * - D5
+     - The logic would run in the caval top without junction areas or wire loads, and not
+       as routed.
+     - medium
+     - The flow's routed netlist, with the kit cells extracted and the routed wire loads,
+       will go into the caval top.
+     - Not built yet: the logic and its flow are on the pending list.
+   * - T1
+     - In the first cut of the well change, the leaf level of caval_tree still passed vsw
+       and vss to the cells' new well ports, so half the tree kept the old bodies and its
+       n-wells floated.
+     - high
+     - The leaf level passes nwell, pwell and vss like the other nine.
+     - tests/test_netlists.py checks that all 1,023 cells reach nwell, pwell and vss and
+       that caval_core ties the wells to tap[1024] and tap[0].
+   * - T2
+     - With the wells on the window's ends, junction leakage of the tree's diffusions
+       flows from tap[1024] into tap[0], about 4 nA at 80 C by hand estimate. It raises
+       tap[0], lowers tap[1024] and bows the taps.
+     - medium
+     - None to the design. The function rows carry it in their 2.5 mV, and the model
+       must inject the leakage at the taps and the window ends.
+     - CI_T2

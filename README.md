@@ -47,14 +47,18 @@ Every figure below comes from the schematic. It is the table (spec/table.md) of 
 
 ## Using it
 
-You need the tools of the `chip` machine image: ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Python 3 with numpy, scipy, pytest and matplotlib is installed by the CI script.
+You need the tools of the `chip` machine image: ngspice, xschem, Magic, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Python 3 with numpy, scipy, pytest and matplotlib is installed by the CI script.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds every netlist and runs the DAC's benches at the typical corner, then prints their table |
-| `make test` | What CI runs: the unit tests, then `signoff run signoff/caval.toml` whole, then the open items of signoff/pending |
+| `make` | Builds every netlist from xschem and draws caval_string in Magic into build/ |
+| `make sim` | The quick look: every bench of the DAC once at tt without mismatch, then their table |
+| `make test` | What CI runs: the unit tests, then `signoff run` whole on signoff/caval.toml and on signoff/caval_string.toml, then the open items of signoff/pending |
+| `make layout-plot` | Redraws doc/img/caval_string.png from the GDS with KLayout |
+| `make diagnostics` | Runs outside CI: the rail coupling at tt, and the tree path from the selected tap to the tree output at codes 0, 512 and 1023 at the three corners |
+| `make crossings` | Runs outside CI: each block's shortest bench at five crossings of the specification's ranges, recorded in doc/crossings.md |
 
-On a fresh machine, `bash .ci/run` installs the packages and runs `make test`. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which CI prints after the run.
+On a fresh machine, `bash .ci/run` installs the packages and runs `make test`, and `make sim` runs the main job at typical. Only `SIGNOFF PASS` on the last line of each `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which CI prints after the runs.
 
 ## Blocks
 
@@ -78,24 +82,29 @@ The logic (caval_ctrl) and the caval top are not built yet. When they are, caval
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/ that prints its figures as `name = number`. Every whole-DAC bench includes benches/include/dac.sp, which drives the code pins through 1 kOhm and loads the output with the regulator's pin (20 pF and 1 GOhm). One vdd source feeds every vdd pin. Each bench checks that the bias is up, or for taps that the rail is up and the tree passes the held tap, before it measures. The taps, codes, psrr, noise and loop benches solve their operating points to a reltol of 1e-6. The transient benches use 1e-5 (settle, rewrite) or 1e-4 (function, startup), which resolves their bands of 0.5 LSB and 2.5 mV.
+Each bench is a plain ngspice deck under benches/ that prints its figures as `name = number`. Every whole-DAC bench includes benches/include/dac.sp, which drives the code pins through 1 kOhm and loads the output with the regulator's pin (20 pF and 1 GOhm). One vdd source feeds every vdd pin. Each bench checks that the bias is up, or for taps that the rail is up and the tree passes the held tap, before it measures. The rail, the bias, the buffer, the window ends and the tree's upper five levels carry start values for the operating point in their own cells. The taps, psrr, noise, loop and string benches solve their operating points to a reltol of 1e-6 and the codes bench to 1e-7. The transient benches use 1e-5 (settle, rewrite) or 1e-4 (function, startup) with steps of at most 20 us, which resolves their bands of 0.5 LSB and 2.5 mV (5 us in the 1 ms ramp of startup).
 
 | Bench | Circuit | Analysis | Figures | Runs | CPU time |
 |---|---|---|---|---|---|
-| taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | 69.9 min (longest run 1.3) |
-| codes | caval_dac | op at 32 codes, taps and output of the same run, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | 207.5 min (longest run 26.5) |
-| psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz | psrr_db | 3 corners | 4.1 min |
-| noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz | vn_uv, density_1hz_nv | 3 corners | 20.5 min |
-| settle | caval_dac | tran, all bits from 0 to 1023 and back | settle_ms | 3 corners | 22.0 min |
-| loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, worst margin | pm_deg | 3 corners | 11.5 min |
-| startup | caval_dac, vref present from t = 0, code 512 | tran, vdd ramp of 1 us and of 1 ms, output 4 ms after the ramp | vout_v, ready_us | 2 ramps at each of 3 corners | 13.9 min |
-| current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | 0.9 min |
-| function | caval_dac | tran, codes 0, 512 and 1023 written with 1 ns edges through 1 kOhm, read 2.4 ms after each write | error_mv | 3 corners | 9.6 min |
-| rewrite | caval_dac | tran, ten full-scale writes 10 us apart, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 26.1 min |
+| taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | CPU_taps |
+| codes | caval_dac | one dc sweep over 32 codes, taps and output of the same points, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | CPU_codes |
+| psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | CPU_psrr |
+| noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 10 points a decade | vn_uv, density_1hz_nv | 3 corners | CPU_noise |
+| settle | caval_dac | tran, all bits from 0 to 1023 and back | settle_ms | 3 corners | CPU_settle |
+| loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | CPU_loop |
+| startup | caval_dac, vref present from t = 0, code 512 | tran, vdd ramp of 1 us and of 1 ms, output 4 ms after the ramp | vout_v, ready_us | 2 ramps at each of 3 corners | CPU_startup |
+| current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | CPU_current |
+| function | caval_dac | tran, codes 0, 512 and 1023 written with 1 ns edges through 1 kOhm, read 2.4 ms after each write | error_mv | 3 corners | CPU_function |
+| rewrite | caval_dac | tran, ten full-scale writes 10 us apart, settling after the last | settle_ms, vsw_droop_mv | 3 corners | CPU_rewrite |
+| string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | CPU_string |
 
-The CPU times are from the same CI check, as the sum of each run's duration (one ngspice thread a run). The whole sign-off took 61 minutes of wall time and about 386 CPU-minutes, so it misses the 30-minute aim and would pass the 120-minute limit on a 2-core machine. The codes bench at ss_cold dominates, because every operating point there needs gmin stepping (doc/notes/tree-at-ss-cold.md). A whole-DAC run holds about 2.7 GB, which is why `make test` runs 7 jobs (SIGNOFF_JOBS).
+CPU_TEXT
 
-`make diagnostics` runs benches/diagnostics/rail.sp at tt, outside CI. It compares the coupling from vdd into tap 512 and the tree output with vsw joined to vdd and with vsw filtered.
+## Layout
+
+caval_string is drawn by layout/caval_string.tcl in Magic: 1,024 units in a 32 x 32 array at 6.21 um x 7.78 um pitch, inside a ring of dummy units on vss and a p+ guard ring that takes every body. The chain runs up column 0, down column 31, up column 1 and so on, so that a linear gradient along either axis adds no first-order bow, and every strap carries its tap's label on metal1. The 31 jumps between columns are drawn with the same resistance, about 42 squares of met3 and met4 with the same vias, so they add at most 0.019 LSB of DNL and 0.025 LSB of INL (Wiring of the drawn string). The cell is 213 um x 373 um. `make layout` writes the GDS, the placement and the jump report into build/layout/.
+
+![caval_string: poly units (red), metal1 straps (blue), metal3 tracks (teal) and metal4 risers (brown)](doc/img/caval_string.png)
 
 ## Design review
 

@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench was run once at five crossings of the specification's ranges, outside CI, with `make crossings SIGNOFF_JOBS=3` on commit cfcda34 (schematic with the extracted string, no mismatch; the startup bench with the 1 us ramp). The crossings pair the process and temperature ends with the other supply end, and the transistors with the other res and cap corner.
+Each block's shortest bench was run once at five crossings of the specification's ranges, outside CI, with `make crossings SIGNOFF_JOBS=3` on the circuits and benches of commit cfcda34 (schematic with the extracted string, no mismatch; the startup bench with the 1 us ramp). The crossings pair the process and temperature ends with the other supply end, and the transistors with the other res and cap corner.
 
 | Crossing | Process | Supply | Temperature | Res and cap |
 |---|---|---|---|---|
