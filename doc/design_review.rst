@@ -137,8 +137,17 @@ named in each row.
    * - C4
      - Rejection of the rail was 58.6 dB at ss_cold, under the 66 dB stretch row.
      - low
-     - CI_C4FIX
-     - CI_C4
+     - None merged yet. A diagnostic run with one supply source for each path
+       (rail filter and gate lines, buffer, bias, code pin) found that the rail path
+       sets the worst frequency at every corner, flat between the rail filter's corner
+       near 100 Hz and the post-filter's near 1 kHz, with the buffer's plateau 7 to 8 dB
+       below it. A rail filter of 9.6 MOhm (corner near 33 Hz) took the psrr bench to
+       70.4, 69.5 and 70.8 dB at tt, ss_cold and ff_hot, with the loop, noise and
+       startup rows still met, but its settling and rewrite rows were not yet run when
+       this change was closed, so it waits for a full corner run.
+     - Diagnostic and attempt on commit 1b64aee in a separate worktree (schematic):
+       paths at tt -62.8 dB (rail), -70.2 dB (buffer), -103.5 dB (bias), -148.6 dB
+       (code pin). The stretch row stays missed in this change: CI_C4
    * - C5
      - make sim ran 30 taps samples and 5 codes samples, 15 minutes on 8 cores, for a
        first look.

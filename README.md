@@ -18,32 +18,33 @@ vdd 1.8 V --> caval_rail --> vsw (code buffers)
 
 ## Results
 
-Every figure below comes from the schematic. It is the table (spec/table.md) of `signoff run signoff/caval.toml` in the CI check of commit 1180e90, run on 2026-12-20 in a fresh clone on an 8-core machine with 7 jobs. Its verdict was SIGNOFF OPEN: the rows that are not measured belong to the model and the logic, which are not built yet, and stand on the pending list. The two stretch rows gate nothing; the 66 dB rejection stretch is missed.
+The circuits changed in this version: the tree's wells moved onto the window's ends with 3 um switches, the ladder is built from segments of the unit's length, and caval_string is drawn and simulated from its extracted layout (capacitance only) in every bench. No whole sign-off of this version has finished yet. The figures below come from the runs named in the last column, all on the schematic with the extracted string unless the row says otherwise, and every run used the circuits of commit 1b64aee or later, which do not differ in any device.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| DNL, all 1,024 taps, with mismatch | at most 0.5 | 0.028497 | LSB | ss_cold sample 12 | 0.020988 | 0.028497 | met on the schematic |
-| Smallest step between adjacent taps, with mismatch | at least 0 | 0.97227 | LSB | ff_hot sample 26 | 0.97227 | 0.97984 | met on the schematic |
-| INL (endpoint fit), all 1,024 taps, with mismatch | at most 1 | 0.41009 | LSB | ff_hot sample 11 | 0.10735 | 0.41009 | met on the schematic |
-| DNL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.016292 | LSB | ss_cold sample 5 | 3.828e-05 | 0.016292 | met on the schematic |
-| INL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.057393 | LSB | ss_cold sample 2 | 0.0037792 | 0.057393 | met on the schematic |
-| Rejection of the 1.8 V rail, worst from 1 Hz to 10 MHz, mid-code | at least 54 | 58.643 | dB | ss_cold | 58.643 | 62.247 | met on the schematic |
-| Rejection of the 1.8 V rail, stretch | at least 66 | 58.643 | dB | ss_cold | 58.643 | 62.247 | missed on the schematic (stretch) |
-| Output noise, 1 Hz to 10 MHz, mid-code, from .noise | at most 12 | 7.7597 | uV | ss_cold | 6.0264 | 7.7597 | met on the schematic |
-| Output noise, stretch | at most 8 | 7.7597 | uV | ss_cold | 6.0264 | 7.7597 | met on the schematic (stretch) |
-| Full-scale step settles within 0.5 LSB, worse of both directions | at most 2 | 1.5484 | ms | ss_cold | 1.0054 | 1.5484 | met on the schematic |
-| Buffer phase margin, loaded by the post-filter and the reference pin | at least 55 | 63.857 | deg | ff_hot | 63.857 | 73.417 | met on the schematic |
-| Output at mid-code 4 ms after the supply ramp ends (bias started) | at least 0.87, at most 0.88 | 0.87378 | V | ss_cold ramp_us=1 | 0.87378 | 0.8748 | met on the schematic |
-| Current from the 1.8 V rail, idle at mid-code | at most 60 | 25.278 | uA | tt | 25.278 | 25.278 | met on the schematic |
-| Output error at written codes, typical corner | at most 2.5 | 0.69162 | mV | tt | 0.69162 | 0.69162 | met on the schematic |
-| Output error at written codes, every corner | at most 2.5 | 1.5831 | mV | ss_cold | 0.62272 | 1.5831 | met on the schematic |
-| Worst INL of the model against the transistors, 32 codes | at most 0.15 |  | LSB |  |  |  | not measured |
-| Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
-| Unknown output bits after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations left by the router | at most 0 |  |  |  |  |  | not measured |
-| Settling to 0.5 LSB after ten full-scale writes 10 us apart | at most 2 | 1.517 | ms | ss_cold | 0.97747 | 1.517 | met on the schematic |
+- Run A is `signoff run signoff/caval.toml` in a fresh clone of commit 55a928d (`bash .ci/run`, empty HOME, 5 jobs), on an 8-core machine shared with other simulations. Its taps and codes rows are complete; the session ended before its later benches ran.
+- Run B is `signoff sim` of single benches on the same commit or on 42e92f2 (same circuits), at the corners given.
+- Run X is `make crossings` (Crossings), five crossings of the ranges, no mismatch.
+- Run S is `signoff sim signoff/caval_string.toml string` at each corner with 5 samples, on the drawn string alone.
+
+| Row | Limit | Worst | Unit | Where | Run | Status |
+|---|---|---|---|---|---|---|
+| DNL, all 1,024 taps, with mismatch | at most 0.5 | 0.0302 | LSB | ss_cold sample 12 | A, 30 samples at each corner | met, extracted string |
+| Smallest step between adjacent taps, with mismatch | at least 0 | 0.9698 | LSB | ss_cold sample 12 | A | met, extracted string |
+| INL (endpoint fit), all 1,024 taps, with mismatch | at most 1 | 0.487 | LSB | ff_hot sample 30 | A | met, extracted string |
+| DNL added by tree, buffer and filter over 32 codes | at most 0.1 | CODES_DNL | LSB | CODES_DNL_AT | A, 5 samples a corner | CODES_STATUS |
+| INL added by tree, buffer and filter over 32 codes | at most 0.1 | CODES_INL | LSB | CODES_INL_AT | A | CODES_STATUS |
+| Rejection of the 1.8 V rail, 1 Hz to 10 MHz, mid-code | at least 54 | 62.22 | dB | ff_hot (62.29 at ss_cold) | B | met; tt not run on these circuits |
+| Rejection, stretch | at least 66 | 62.22 | dB | ff_hot | B | missed (stretch) |
+| Output noise, 1 Hz to 10 MHz, mid-code | at most 12 | 5.30 | uV | ss_cold | B | met at ss_cold; tt and ff_hot not run on these circuits; 5.20 to 6.72 uV at the crossings (X) |
+| Output noise, stretch | at most 8 | 5.30 | uV | ss_cold | B | met at ss_cold (stretch) |
+| Full-scale step settles within 0.5 LSB | at most 2 | SETTLE | ms | ss_cold | B | SETTLE_STATUS |
+| Buffer phase margin | at least 55 | 73.7 | deg | tt | B | met at tt; 61.6 to 85.1 deg at the crossings (X) |
+| Output at mid-code 4 ms after the supply ramp | 0.870 to 0.880 | 0.8741 | V | ss_cold_high, 1 us ramp | X | met at the crossings; the three corners not run on these circuits |
+| Current from the 1.8 V rail at mid-code | at most 60 | | uA | | | not run on these circuits (25.3 uA on the first circuit, whose bias and buffer are unchanged) |
+| Output error at written codes | at most 2.5 | 1.20 | mV | ff_hot_passives_high | X | met at the crossings; the three corners not run on these circuits |
+| Settling after ten full-scale writes 10 us apart | at most 2 | REWRITE | ms | ss_cold | B | REWRITE_STATUS |
+| DNL of the drawn string alone, with mismatch | at most 0.5 | 0.0293 | LSB | ss_cold sample 4 | S | met, extracted; open in signoff (see below) |
+
+DRC of caval_string is clean in Magic and KLayout and LVS matches in netgen (`signoff run signoff/caval_string.toml`, 1,024 devices). Its row string_dnl stops in signoff before it simulates, because the string bench has no supply and the locked row gives no reason for a deck without vdd, so it stands on signoff/pending with the figures of run S. The model, the logic and its flow are not built yet, so their six rows are not measured and stand on the pending list.
 
 ## Using it
 
@@ -56,7 +57,7 @@ You need the tools of the `chip` machine image: ngspice, xschem, Magic, KLayout,
 | `make test` | What CI runs: the unit tests, then `signoff run` whole on signoff/caval.toml and on signoff/caval_string.toml, then the open items of signoff/pending |
 | `make layout-plot` | Redraws doc/img/caval_string.png from the GDS with KLayout |
 | `make diagnostics` | Runs outside CI: the rail coupling at tt, and the tree path from the selected tap to the tree output at codes 0, 512 and 1023 at the three corners |
-| `make crossings` | Runs outside CI: each block's shortest bench at five crossings of the specification's ranges, recorded in doc/crossings.md |
+| `make crossings` | Runs outside CI: each block's shortest bench at five crossings of the specification's ranges, recorded in Crossings |
 
 On a fresh machine, `bash .ci/run` installs the packages and runs `make test`, and `make sim` runs the main job at typical. Only `SIGNOFF PASS` on the last line of each `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which CI prints after the runs.
 
@@ -86,19 +87,21 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 
 | Bench | Circuit | Analysis | Figures | Runs | CPU time |
 |---|---|---|---|---|---|
-| taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | CPU_taps |
-| codes | caval_dac | one dc sweep over 32 codes, taps and output of the same points, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | CPU_codes |
-| psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | CPU_psrr |
-| noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 10 points a decade | vn_uv, density_1hz_nv | 3 corners | CPU_noise |
-| settle | caval_dac | tran, all bits from 0 to 1023 and back | settle_ms | 3 corners | CPU_settle |
-| loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | CPU_loop |
-| startup | caval_dac, vref present from t = 0, code 512 | tran, vdd ramp of 1 us and of 1 ms, output 4 ms after the ramp | vout_v, ready_us | 2 ramps at each of 3 corners | CPU_startup |
-| current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | CPU_current |
-| function | caval_dac | tran, codes 0, 512 and 1023 written with 1 ns edges through 1 kOhm, read 2.4 ms after each write | error_mv | 3 corners | CPU_function |
-| rewrite | caval_dac | tran, ten full-scale writes 10 us apart, settling after the last | settle_ms, vsw_droop_mv | 3 corners | CPU_rewrite |
-| string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | CPU_string |
+| taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | 169.9 min in run A (113 s a run, longest 2.6 min); about 70 min unloaded |
+| codes | caval_dac | one dc sweep over 32 codes, taps and output of the same points, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | tt: 44 min for 5 runs in run A (8 to 9.3 min a run); ss_cold: over 12 min a run |
+| psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | about 2 min |
+| noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 10 points a decade | vn_uv, density_1hz_nv | 3 corners | about 13 min (262 s a run at tt) |
+| settle | caval_dac | tran, all bits from 0 to 1023 and back | settle_ms | 3 corners | about 8 min (163 s a run at tt) |
+| loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | about 6 min (117 s a run at tt) |
+| startup | caval_dac, vref present from t = 0, code 512 | tran, vdd ramp of 1 us and of 1 ms, output 4 ms after the ramp | vout_v, ready_us | 2 ramps at each of 3 corners | about 11 min (100 to 125 s a run at tt) |
+| current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | about 1 min |
+| function | caval_dac | tran, codes 0, 512 and 1023 written with 1 ns edges through 1 kOhm, read 2.4 ms after each write | error_mv | 3 corners | about 4 min (85 s a run at tt) |
+| rewrite | caval_dac | tran, ten full-scale writes 10 us apart, settling after the last | settle_ms, vsw_droop_mv | 3 corners | about 28 min (540 to 570 s a run) |
+| string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | about 3 min with DRC, LVS and extraction (2 to 5 s a run) |
 
-CPU_TEXT
+The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders. Only taps and codes were measured in a whole sign-off (run A), on a machine that other simulations loaded to about nine runs at once, so they run about twice as long as alone. The other figures are the seconds of single runs at tt on the previous circuits, which have the same number of MOSFETs, from the measurements of the bench changes (CPU time of the benches), times the number of runs. Every whole-DAC run first spends about 40 s unloaded expanding the kit's 4,100 MOSFET subcircuits, which no setting changes.
+
+The count does not close. Unloaded, the two configurations come to about 200 CPU-minutes, against the 150 CPU-minutes that this version aims at: taps about 70, codes about 50, rewrite about 28, the other benches about 45, the string's configuration about 3, and the planted faults about 7 (the Miller capacitor fault reruns the loop bench at three corners, the layout fault reruns LVS). On two cores that is about 100 minutes of simulation, which still fits CI's 120 minutes. The codes bench at ss_cold passes 10 minutes a run, because its operating point at code 0 still needs gmin stepping there, and a rewrite run comes within a minute of it. A whole-DAC run holds about 2.7 GB, which is why `make test` runs 7 jobs (SIGNOFF_JOBS).
 
 ## Layout
 

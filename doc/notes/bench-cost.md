@@ -1,0 +1,109 @@
+# CPU time of the benches
+
+The whole sign-off must fit in 150 CPU-minutes with no run over 10 minutes. Every whole-DAC run spends about 40 s building the kit's models before it solves anything, so the benches were cut where they solve: operating points that needed gmin or source stepping, operating points solved twice, and time steps and frequency grids finer than the figures need. Each deck was run before and after the change on the same schematic at tt and at ss_cold, and a figure may move by less than 1 % of its value. The one exception, the added DNL at tt, sits at the solver's noise and is discussed under codes.
+
+The seconds are per ngspice run, from its run folder (run.sp written to run.log written), without mismatch (`signoff sim ... --samples 0 -j 1`). They were measured on a shared 8-core machine whose load changed during the work, so two runs of the same deck can differ by a factor of 1.5. The folders are build/signoff/BENCH-old-CORNER for the deck before and build/signoff/BENCH-new-CORNER for the deck after.
+
+## Operating points
+
+Three findings apply to every whole-DAC bench.
+
+- From the shared nodesets alone, codes 0, 63 and 64 needed dynamic gmin stepping at tt (about 660 Newton iterations against 20 to 50), and at reltol 1e-5 code 0 needed source stepping after both kinds of gmin stepping had failed. The loop bench, which had only the vsw nodeset, needed gmin stepping in all nine of its operating points. Nodesets of the tree output, the buffer output and the filter output at mid-window (0.875 V) remove this at tt. They are now held in caval_dac itself, and the loop bench sets the same three under its own node names.
+- Every analysis after the first in a run costs about 5 s before its first iteration, whatever its size, so 32 separate `op` commands pay it 31 times.
+- A transient solves its own operating point. Where a bench ran an `op` before the transient only to check the bias, the check now reads the transient's first point, which is the same operating point.
+
+On the previous circuits, every whole-DAC operating point at ss_cold needed dynamic gmin stepping. Code 512 took 1,173 iterations there with or without the new nodesets, and raising itl1 to 400 only added 300 failed iterations before the same gmin stepping (build/signoff/diagA-ss and diagB-ss). The weak tree switches at ss_cold are the cause (see the note on them), which the change of the tree's wells addressed (see the note on the weak tree switches).
+
+The source stepping at tt also left the rewrite bench's transient drifting before its first write, which is described in its own note.
+
+## codes
+
+The 32 operating points are now one `dc` sweep of a position source, whose B sources turn the position into the ten code bits, so the analysis setup is paid once. In the HSPICE mode that signoff's start-up file sets, each sweep point is solved afresh from the nodesets like a separate `op`, so no point depends on the one before. At every point the bench checks the bits against the code as well as the bias.
+
+Starting up to 125 mV from the solution, Newton stopped up to 1.7 uV short of the converged output at reltol 1e-6 (code 1023, codes-new-tt). The bench therefore solves to reltol 1e-7 and vntol 1e-7. Its outputs then agree with a run at reltol 1e-8 and vntol 1e-8 within 0.16 uV, and the outputs before the change agree with that run within 0.14 uV. Outputs before and after differ by at most 0.19 uV, taps by at most 0.005 uV.
+
+| Run at tt | s a run | dnl_added_lsb | inl_added_lsb | offset_mv | gain_error_pct |
+|---|---|---|---|---|---|
+| before, 32 op at reltol 1e-6 (codes-old-tt) | 315 | 9.65e-05 | 0.0050418 | -0.50439 | -0.078181 |
+| after, sweep at 1e-7 (codes-new2-tt) | 160 | 6.49e-04 | 0.0051052 | -0.50446 | -0.078169 |
+| sweep at 1e-8 (codes-tol8-tt) | 174 | 2.09e-05 | 0.0051052 | -0.50446 | -0.078169 |
+
+The added INL moves by 1.3 %, which is 0.015 uV, and the offset and gain error by less than 0.02 %. The added DNL at tt is 5 to 160 nV in all three runs. That is the solver's noise, which no run resolves to 1 %, and it is a thousandth of the 0.1 LSB limit.
+
+At ss_cold the sweep was not compared before and after, because the previous circuits needed gmin stepping at every point there and a run took about 30 minutes. On the present circuits the ss_cold runs of the sweep take over 10 minutes on a loaded machine, because code 0 still needs gmin stepping there.
+
+## settle
+
+The maximum step went from 2 us to 20 us, and the separate operating point was dropped. The last point outside the band is read on a 1 us grid, interpolated linearly between the solver's points, where before it was read on the solver's own points, at most 2 us apart.
+
+| Corner | s a run before | s a run after | settle_ms before | settle_ms after | Change |
+|---|---|---|---|---|---|
+| tt | 690 | 163 | 1.26894 | 1.27 | +0.08 % |
+| ss_cold | 544 | 194 | 1.54844 | 1.548 | -0.03 % |
+
+## rewrite
+
+The same changes as in settle. The ten writes take steps of nanoseconds whatever the limit, and they set the run time. Steps of 2 us and of 20 us give the same droop at tt, 88.5966 mV and 88.5967 mV (rprobe2-tt and rprobe20-tt).
+
+| Corner | s a run before | s a run after | settle_ms before | settle_ms after | vsw_droop_mv before | vsw_droop_mv after |
+|---|---|---|---|---|---|---|
+| tt | 754 | 539 | 1.23511 | 1.238 | 91.8038 | 88.5967 |
+| ss_cold | 744 | 572 | 1.51703 | 1.516 | 75.5072 | 75.5071 |
+
+The settling time moves by 0.2 % at tt and by 0.07 % at ss_cold. At ss_cold the droop does not move. At tt it moves by 3.5 %, because the run before drifted from its source-stepped operating point (see the note on the rail droop). The run after at ss_cold is rewrite-new-ss3.
+
+## loop
+
+The nine operating points (three explicit and two in each pair of ac analyses) start from nodesets as in the whole-DAC benches, and the grid went from 20 points a decade up to 1 GHz to 10 points a decade up to 100 MHz. The crossing lies near 3 MHz at tt and between 1.3 and 1.9 MHz at ss_cold.
+
+| Corner | s a run before | s a run after | pm_deg before | pm_deg after | Change |
+|---|---|---|---|---|---|
+| tt | 311 | 117 | 67.0505 | 67.0471 | -0.005 % |
+| ss_cold | 466 | 468 | 73.4166 | 73.4286 | +0.016 % |
+
+## noise
+
+10 points a decade instead of 20, from 1 Hz to 10 MHz as before, and the shared nodesets. density_1hz_nv is the first point of the grid and did not move at either corner.
+
+| Corner | s a run before | s a run after | vn_uv before | vn_uv after | Change |
+|---|---|---|---|---|---|
+| tt | 456 | 262 | 6.02639 | 6.02242 | -0.07 % |
+| ss_cold | 567 | 778 | 7.75972 | 7.75396 | -0.07 % |
+
+The ss_cold run after the change ran on a heavily loaded machine. Its two operating points are the same gmin-stepped solutions as before, on the Sparse solver that .noise needs, and its grid has half the points.
+
+## function
+
+The maximum step went from 5 us to 20 us, and the separate operating point was dropped. Each output is read 2.4 ms after its write, when the output has settled.
+
+| Corner | s a run before | s a run after | error_mv before | error_mv after | Change |
+|---|---|---|---|---|---|
+| tt | 234 | 85 | 0.69162 | 0.69122 | -0.06 % |
+| ss_cold | 271 | 169 | 1.5831 | 1.5831 | 0 |
+
+## startup
+
+The fast ramp (1 us) runs with 20 us steps instead of 5 us. The slow ramp (1 ms) keeps 5 us steps, because with 20 us steps ready_us moved from 617.45 us to 604.855 us (-2.0 %) at ss_cold, while vout_v stayed at 0.873781 V. The bench has no separate operating point.
+
+| Corner, ramp | s a run before | s a run after | vout_v before | vout_v after | ready_us before | ready_us after |
+|---|---|---|---|---|---|---|
+| tt, 1 us | 190 | 131 | 0.87444 | 0.87444 | 1.12999 | 1.12999 |
+| tt, 1 ms | 220 | 202 | 0.87444 | 0.87444 | 500.003 | 500.003 |
+| ss_cold, 1 us | 199 | 156 | 0.87378 | 0.87378 | 1.42662 | 1.42662 |
+| ss_cold, 1 ms | 213 | unchanged | 0.873781 | unchanged | 617.45 | unchanged |
+
+The runs after are startup-new2-tt and startup-new-ss (its fast ramp). The slow ramp at ss_cold runs the deck before the change.
+
+## psrr and current
+
+psrr keeps its grid, because its figure is the worst point of the sweep. Both benches take the shared nodesets, and current drops its separate operating point, since it checks the bias over the whole transient.
+
+| Bench, corner | s a run before | s a run after | Figure before | Figure after |
+|---|---|---|---|---|
+| psrr, tt | 55 | 51 | 61.2502 dB | 61.2501 dB |
+| psrr, ss_cold | 116 | 139 | 58.643 dB | 58.643 dB |
+| current, tt | 60 | 61 | 25.2781 uA | 25.2783 uA |
+
+## Merging rewrite into settle
+
+A run of rewrite costs about 540 s at tt after the change, nearly all of it in the ten writes, and a run of settle about 160 s. As the second half of settle, the writes would make one run of about 650 s at tt on this machine, over the 10 minutes, so the two benches stay separate.
