@@ -12,7 +12,7 @@ Three findings apply to every whole-DAC bench.
 - Every analysis after the first in a run costs about 5 s before its first iteration, whatever its size, so 32 separate `op` commands pay it 31 times.
 - A transient solves its own operating point. Where a bench ran an `op` before the transient only to check the bias, the check now reads the transient's first point, which is the same operating point.
 
-On the previous circuits, every whole-DAC operating point at ss_cold needed dynamic gmin stepping. Code 512 took 1,173 iterations there with or without the new nodesets, and raising itl1 to 400 only added 300 failed iterations before the same gmin stepping (build/signoff/diagA-ss and diagB-ss). The weak tree switches at ss_cold are the cause (see the note on them), which the change of the tree's wells addressed (see the note on the weak tree switches).
+On the previous circuits, every whole-DAC operating point at ss_cold needed dynamic gmin stepping. Code 512 took 1,173 iterations there with or without the new nodesets, and raising itl1 to 400 only added 300 failed iterations before the same gmin stepping (build/signoff/diagA-ss and diagB-ss). The weak tree switches at ss_cold were the cause, which the change of the tree's wells addressed (see the note on them).
 
 The source stepping at tt also left the rewrite bench's transient drifting before its first write, which is described in its own note.
 
