@@ -60,13 +60,13 @@ named in each row.
      - low
      - caval_string and caval_ladder have a vss port that takes every body. Every deck
        sets a nodeset on vsw.
-     - taps bench. In the CI run (schematic) the operating point converges without gmin stepping in all 30 samples at tt and ff_hot. At ss_cold 26 of 30 samples needed gmin stepping, because the tree's switches are barely on at mid-code there. Open at ss_cold.
+     - taps bench. In the CI run of commit 1180e90 26 of 30 samples at ss_cold needed gmin stepping. With the tree's wells on the window's ends (C2), all 90 taps runs of run A converged without it. Closed for the taps; see C2 for code 0.
    * - R7
      - About 100 core-minutes of simulation miss the 30-minute aim on two cores.
      - medium
      - None to the design. Benches save only what they measure and the number of runs
        is what the rows need.
-     - CPU time of each bench in the CI run, listed in the README. The CI check of commit 1180e90 took 61 minutes on 8 cores with 7 jobs and about 386 CPU-minutes, of which the codes bench at ss_cold takes about 140. The 30-minute aim is missed and two cores would exceed the 120-minute limit. Open.
+     - CPU time of each bench in the CI run, listed in the README. The CI check of commit 1180e90 took 61 minutes on 8 cores with 7 jobs and about 386 CPU-minutes. This version counts about 200 CPU-minutes unloaded (C1), about 100 minutes on two cores, which fits the 120-minute limit and misses the 30-minute aim. Open.
    * - S1
      - 100 kOhm with 200 pF puts the rail corner at 8 kHz, not 20 Hz, so the tree path
        improves only to about -43 dB. A larger resistor cannot carry the switching
@@ -108,7 +108,11 @@ named in each row.
        operating points converge directly at every corner (C2), and the benches'
        time steps, tolerances and frequency grids were cut where each figure moved by
        under 1 %.
-     - CI_C1
+     - Run A (signoff run of commit 55a928d in a fresh clone, 5 jobs, on a machine
+       loaded by other simulations): taps 169.9 CPU-minutes for 90 runs, codes at tt
+       44 minutes for 5 runs. Counted from single unloaded runs, both configurations
+       come to about 200 CPU-minutes against 150, and a codes run at ss_cold passes 10
+       minutes. Open, with the count in the README.
    * - C2
      - At ss_cold the path from tap 512 to the tree output was 2.85 MOhm (130 kOhm at
        code 0, 1.54 MOhm at code 1023), because both switches of every gate saw up to
@@ -122,7 +126,10 @@ named in each row.
      - Tree path diagnostic (make diagnostics, schematic): 5.6, 7.6 and 12.4 kOhm at
        codes 0, 512 and 1023 at tt, 11.4, 67.0 and 163 kOhm at ss_cold, 4.2, 4.8 and
        5.5 kOhm at ff_hot, against 100 kOhm at mid-code and 500 kOhm at the ends.
-       CI_C2
+       In run A all 90 taps runs and the 5 codes runs at tt converged without gmin
+       stepping, and so did single runs of psrr and noise at ss_cold and ff_hot and of
+       loop at tt. The codes sweep at ss_cold and the function bench at tt and ss_cold
+       still need dynamic gmin stepping at code 0. Open for code 0.
    * - C3
      - tap[0] fell by about 0.9 mV at ss_cold and by 2.3 mV at the crossing ss, -40 C,
        res low (ladder and string alone), because a string unit has 24 % of its
@@ -133,7 +140,10 @@ named in each row.
      - The ladder is built from res_high_po segments 2.85 um x 3.1 um, the string
        unit's length, 1,536 below the string and 410 above, so heads and bodies share
        out almost as in a unit.
-     - CI_C3
+     - taps bench, run A, 30 samples a corner: tap[0] from 0.74940 V to 0.74978 V at
+       ss_cold (0.74889 V to 0.74918 V on the first circuit), 0.74969 V to 0.75007 V at
+       tt and 0.75039 V to 0.75076 V at ff_hot. The function bench gives 0.92 mV to
+       1.20 mV at the five crossings (make crossings).
    * - C4
      - Rejection of the rail was 58.6 dB at ss_cold, under the 66 dB stretch row.
      - low
@@ -147,7 +157,7 @@ named in each row.
        this change was closed, so it waits for a full corner run.
      - Diagnostic and attempt on commit 1b64aee in a separate worktree (schematic):
        paths at tt -62.8 dB (rail), -70.2 dB (buffer), -103.5 dB (bias), -148.6 dB
-       (code pin). The stretch row stays missed in this change: CI_C4
+       (code pin). The stretch row stays missed in this change: 62.2 dB at ff_hot and 62.3 dB at ss_cold on the present circuits (single psrr runs, schematic with the extracted string).
    * - C5
      - make sim ran 30 taps samples and 5 codes samples, 15 minutes on 8 cores, for a
        first look.
@@ -173,7 +183,10 @@ named in each row.
      - medium
      - The locked caval_string limits are copied unchanged and included by the string's
        configuration.
-     - CI_D2
+     - The lock check passes in both configurations. The string's row string_dnl stops
+       before it simulates, because the locked row gives no reason for a bench without a
+       supply, so it is on the pending list. Single runs at the three corners with 5
+       samples meet it on the extracted string (worst 0.029 LSB).
    * - D3
      - The same seed does not give the same string in a block deck of the string alone.
      - high
@@ -186,7 +199,8 @@ named in each row.
      - high
      - One table in the README counts every run of both configurations from measured
        seconds, faults included.
-     - CI_D4
+     - The README's table of benches. About 200 CPU-minutes unloaded against 150.
+       Open.
    * - D5
      - The logic would run in the caval top without junction areas or wire loads, and not
        as routed.
@@ -209,4 +223,8 @@ named in each row.
      - medium
      - None to the design. The function rows carry it in their 2.5 mV, and the model
        must inject the leakage at the taps and the window ends.
-     - CI_T2
+     - taps bench, run A: at ff_hot tap[0] lies from 0.75039 V to 0.75076 V and the INL
+       with mismatch reaches 0.49 LSB. Without mismatch the INL is 0.13 LSB at ff_hot
+       and 0.18 LSB at the hot crossings, against 0.019 LSB when cold. The tub
+       junctions are estimated capacitors, so their own leakage (about 1 nA at 80 C) is
+       not simulated.
