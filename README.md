@@ -30,8 +30,8 @@ The circuits changed in this version: the tree's wells moved onto the window's e
 | DNL, all 1,024 taps, with mismatch | at most 0.5 | 0.0302 | LSB | ss_cold sample 12 | A, 30 samples at each corner | met, extracted string |
 | Smallest step between adjacent taps, with mismatch | at least 0 | 0.9698 | LSB | ss_cold sample 12 | A | met, extracted string |
 | INL (endpoint fit), all 1,024 taps, with mismatch | at most 1 | 0.487 | LSB | ff_hot sample 30 | A | met, extracted string |
-| DNL added by tree, buffer and filter over 32 codes | at most 0.1 | CODES_DNL | LSB | CODES_DNL_AT | A, 5 samples a corner | CODES_STATUS |
-| INL added by tree, buffer and filter over 32 codes | at most 0.1 | CODES_INL | LSB | CODES_INL_AT | A | CODES_STATUS |
+| DNL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.00031 | LSB | ss_cold sample 2 | A, 5 samples a corner | met, extracted string |
+| INL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.0125 | LSB | ss_cold sample 2 | A | met, extracted string |
 | Rejection of the 1.8 V rail, 1 Hz to 10 MHz, mid-code | at least 54 | 62.22 | dB | ff_hot (62.29 at ss_cold) | B | met; tt not run on these circuits |
 | Rejection, stretch | at least 66 | 62.22 | dB | ff_hot | B | missed (stretch) |
 | Output noise, 1 Hz to 10 MHz, mid-code | at most 12 | 5.30 | uV | ss_cold | B | met at ss_cold; tt and ff_hot not run on these circuits; 5.20 to 6.72 uV at the crossings (X) |
@@ -88,7 +88,7 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 | Bench | Circuit | Analysis | Figures | Runs | CPU time |
 |---|---|---|---|---|---|
 | taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | 169.9 min in run A (113 s a run, longest 2.6 min); about 70 min unloaded |
-| codes | caval_dac | one dc sweep over 32 codes, taps and output of the same points, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | tt: 44 min for 5 runs in run A (8 to 9.3 min a run); ss_cold: over 12 min a run |
+| codes | caval_dac | one dc sweep over 32 codes, taps and output of the same points, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | 160.6 min in run A: 8.1 to 9.3 min a run at tt, 14.2 to 17.0 at ss_cold, 7.5 to 7.9 at ff_hot; about 50 min unloaded |
 | psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | about 2 min |
 | noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 10 points a decade | vn_uv, density_1hz_nv | 3 corners | about 13 min (262 s a run at tt) |
 | settle | caval_dac | tran, all bits from 0 to 1023 and back | settle_ms | 3 corners | about 8 min (163 s a run at tt) |
@@ -99,7 +99,7 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 | rewrite | caval_dac | tran, ten full-scale writes 10 us apart, settling after the last | settle_ms, vsw_droop_mv | 3 corners | about 28 min (540 to 570 s a run) |
 | string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | about 3 min with DRC, LVS and extraction (2 to 5 s a run) |
 
-The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders. Only taps and codes were measured in a whole sign-off (run A), on a machine that other simulations loaded to about nine runs at once, so they run about twice as long as alone. The other figures are the seconds of single runs at tt on the previous circuits, which have the same number of MOSFETs, from the measurements of the bench changes (CPU time of the benches), times the number of runs. Every whole-DAC run first spends about 40 s unloaded expanding the kit's 4,100 MOSFET subcircuits, which no setting changes.
+The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders. Only taps and codes were measured in a whole sign-off (run A), on a machine that other simulations loaded to about nine runs at once, so they ran about twice as long as alone (a taps run takes 47 s to 53 s alone, a codes run at tt about 200 s). The other figures are the seconds of single runs at tt on the previous circuits, which have the same number of MOSFETs, from the measurements of the bench changes (CPU time of the benches), times the number of runs. Every whole-DAC run first spends about 40 s unloaded expanding the kit's 4,100 MOSFET subcircuits, which no setting changes.
 
 The count does not close. Unloaded, the two configurations come to about 200 CPU-minutes, against the 150 CPU-minutes that this version aims at: taps about 70, codes about 50, rewrite about 28, the other benches about 45, the string's configuration about 3, and the planted faults about 7 (the Miller capacitor fault reruns the loop bench at three corners, the layout fault reruns LVS). On two cores that is about 100 minutes of simulation, which still fits CI's 120 minutes. The codes bench at ss_cold passes 10 minutes a run, because its operating point at code 0 still needs gmin stepping there, and a rewrite run comes within a minute of it. A whole-DAC run holds about 2.7 GB, which is why `make test` runs 7 jobs (SIGNOFF_JOBS).
 
