@@ -99,7 +99,7 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 | rewrite | caval_dac | tran, ten full-scale writes 10 us apart, settling after the last | settle_ms, vsw_droop_mv | 3 corners | about 28 min (540 to 570 s a run) |
 | string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | about 3 min with DRC, LVS and extraction (2 to 5 s a run) |
 
-The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders. Only taps and codes were measured in a whole sign-off (run A), on a machine that other simulations loaded to about nine runs at once, so they ran about twice as long as alone (a taps run takes 47 s to 53 s alone, a codes run at tt about 200 s). The other figures are the seconds of single runs at tt on the previous circuits, which have the same number of MOSFETs, from the measurements of the bench changes (CPU time of the benches), times the number of runs. Every whole-DAC run first spends about 40 s unloaded expanding the kit's 4,100 MOSFET subcircuits, which no setting changes.
+The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders. Only taps and codes were measured in a whole sign-off (run A), on a machine that other simulations loaded to about nine runs at once, so they ran about twice as long as alone (a taps run takes 47 s to 53 s alone, a codes run at tt about 160 s). The other figures are the seconds of single runs at tt on the previous circuits, which have the same number of MOSFETs, from the measurements of the bench changes (CPU time of the benches), times the number of runs. Every whole-DAC run first spends about 40 s unloaded expanding the kit's 4,100 MOSFET subcircuits, which no setting changes.
 
 The count does not close. Unloaded, the two configurations come to about 200 CPU-minutes, against the 150 CPU-minutes that this version aims at: taps about 70, codes about 50, rewrite about 28, the other benches about 45, the string's configuration about 3, and the planted faults about 7 (the Miller capacitor fault reruns the loop bench at three corners, the layout fault reruns LVS). On two cores that is about 100 minutes of simulation, which still fits CI's 120 minutes. The codes bench at ss_cold passes 10 minutes a run, because its operating point at code 0 still needs gmin stepping there, and a rewrite run comes within a minute of it. A whole-DAC run holds about 2.7 GB, which is why `make test` runs 7 jobs (SIGNOFF_JOBS).
 
