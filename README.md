@@ -36,12 +36,12 @@ The circuits changed in this version: the tree's wells moved onto the window's e
 | Rejection, stretch | at least 66 | 62.22 | dB | ff_hot | B | missed (stretch) |
 | Output noise, 1 Hz to 10 MHz, mid-code | at most 12 | 5.30 | uV | ss_cold | B | met at ss_cold; tt and ff_hot not run on these circuits; 5.20 to 6.72 uV at the crossings (X) |
 | Output noise, stretch | at most 8 | 5.30 | uV | ss_cold | B | met at ss_cold (stretch) |
-| Full-scale step settles within 0.5 LSB | at most 2 | SETTLE | ms | ss_cold | B | SETTLE_STATUS |
+| Full-scale step settles within 0.5 LSB | at most 2 | 1.551 | ms | ss_cold | B | met at ss_cold, the slowest corner; tt and ff_hot not run on these circuits |
 | Buffer phase margin | at least 55 | 73.7 | deg | tt | B | met at tt; 61.6 to 85.1 deg at the crossings (X) |
 | Output at mid-code 4 ms after the supply ramp | 0.870 to 0.880 | 0.8741 | V | ss_cold_high, 1 us ramp | X | met at the crossings; the three corners not run on these circuits |
 | Current from the 1.8 V rail at mid-code | at most 60 | | uA | | | not run on these circuits (25.3 uA on the first circuit, whose bias and buffer are unchanged) |
 | Output error at written codes | at most 2.5 | 1.20 | mV | ff_hot_passives_high | X | met at the crossings; the three corners not run on these circuits |
-| Settling after ten full-scale writes 10 us apart | at most 2 | REWRITE | ms | ss_cold | B | REWRITE_STATUS |
+| Settling after ten full-scale writes 10 us apart | at most 2 | 1.469 | ms | ss_cold | B | met at ss_cold, with 185 mV of vsw droop (76 mV on the first circuit); tt and ff_hot not run on these circuits |
 | DNL of the drawn string alone, with mismatch | at most 0.5 | 0.0293 | LSB | ss_cold sample 4 | S | met, extracted; open in signoff (see below) |
 
 DRC of caval_string is clean in Magic and KLayout and LVS matches in netgen (`signoff run signoff/caval_string.toml`, 1,024 devices). Its row string_dnl stops in signoff before it simulates, because the string bench has no supply and the locked row gives no reason for a deck without vdd, so it stands on signoff/pending with the figures of run S. The model, the logic and its flow are not built yet, so their six rows are not measured and stand on the pending list.
