@@ -79,7 +79,7 @@ named in each row.
        millivolts.
      - rewrite bench (own row rewrite_settling): ten full-scale writes 10 us apart at
        every corner, printing the vsw droop and the settling after the last write.
-       In the CI run (schematic) the output settles in 1.52 ms at ss_cold and 0.98 ms at ff_hot after the last write, with 76 mV and 103 mV of vsw droop. At tt it settles in 1.24 ms with 92 mV of droop.
+       In the CI run (schematic) the output settles in 1.52 ms at ss_cold and 0.98 ms at ff_hot after the last write, with 76 mV and 103 mV of vsw droop. At tt it settles in 1.24 ms with 92 mV of droop. With the 3 um switches of C2 a single run at ss_cold settles in 1.47 ms with 185 mV of droop.
    * - S2
      - The loop bench drove the buffer's input stiffly. In the DAC the input sees
        several hundred kOhm and the input pair's Cgs, which adds a pole and a zero
