@@ -127,9 +127,9 @@ named in each row.
        codes 0, 512 and 1023 at tt, 11.4, 67.0 and 163 kOhm at ss_cold, 4.2, 4.8 and
        5.5 kOhm at ff_hot, against 100 kOhm at mid-code and 500 kOhm at the ends.
        In run A all 90 taps runs and the 5 codes runs at tt converged without gmin
-       stepping, and so did single runs of psrr and noise at ss_cold and ff_hot and of
-       loop at tt. The codes sweep at ss_cold and the function bench at tt and ss_cold
-       still need dynamic gmin stepping at code 0. Open for code 0.
+       stepping, and so did psrr and noise at the three corners. The codes sweep at
+       ss_cold and the settle and function transients still need dynamic gmin stepping
+       at code 0, and the loop bench at ss_cold. Open.
    * - C3
      - tap[0] fell by about 0.9 mV at ss_cold and by 2.3 mV at the crossing ss, -40 C,
        res low (ladder and string alone), because a string unit has 24 % of its

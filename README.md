@@ -36,7 +36,7 @@ The circuits changed in this version: the tree's wells moved onto the window's e
 | Rejection, stretch | at least 66 | 62.15 | dB | tt | A | missed (stretch) |
 | Output noise, 1 Hz to 10 MHz, mid-code | at most 12 | 6.69 | uV | ff_hot (5.97 at tt) | A; ss_cold 5.30 in B | met; 5.20 to 6.72 uV at the crossings (X) |
 | Output noise, stretch | at most 8 | 6.69 | uV | ff_hot | A | met (stretch) |
-| Full-scale step settles within 0.5 LSB | at most 2 | 1.551 | ms | ss_cold (1.276 at tt) | A | met at tt and ss_cold; ff_hot FF_SETTLE |
+| Full-scale step settles within 0.5 LSB | at most 2 | 1.551 | ms | ss_cold (1.276 at tt, 1.013 at ff_hot) | A | met |
 | Buffer phase margin | at least 55 | 73.7 | deg | tt | B | met at tt; 61.6 to 85.1 deg at the crossings (X) |
 | Output at mid-code 4 ms after the supply ramp | 0.870 to 0.880 | 0.8741 | V | ss_cold_high, 1 us ramp | X | met at the crossings; the three corners not run on these circuits |
 | Current from the 1.8 V rail at mid-code | at most 60 | | uA | | | not run on these circuits (25.3 uA on the first circuit, whose bias and buffer are unchanged) |
