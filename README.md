@@ -37,9 +37,9 @@ The circuits changed in this version: the tree's wells moved onto the window's e
 | Output noise, 1 Hz to 10 MHz, mid-code | at most 12 | 6.69 | uV | ff_hot (5.97 at tt) | A; ss_cold 5.30 in B | met; 5.20 to 6.72 uV at the crossings (X) |
 | Output noise, stretch | at most 8 | 6.69 | uV | ff_hot | A | met (stretch) |
 | Full-scale step settles within 0.5 LSB | at most 2 | 1.551 | ms | ss_cold (1.276 at tt, 1.013 at ff_hot) | A | met |
-| Buffer phase margin | at least 55 | 73.7 | deg | tt | B | met at tt; 61.6 to 85.1 deg at the crossings (X) |
-| Output at mid-code 4 ms after the supply ramp | 0.870 to 0.880 | 0.8741 | V | ss_cold_high, 1 us ramp | X | met at the crossings; the three corners not run on these circuits |
-| Current from the 1.8 V rail at mid-code | at most 60 | | uA | | | not run on these circuits (25.3 uA on the first circuit, whose bias and buffer are unchanged) |
+| Buffer phase margin | at least 55 | 66.4 | deg | ff_hot (73.6 at tt) | A | met (72.5 at ss_cold); 61.6 to 85.1 deg at the crossings (X) |
+| Output at mid-code 4 ms after the supply ramp | 0.870 to 0.880 | 0.8741 | V | ss_cold, 1 us and 1 ms ramps | A | met at both ramps and every corner; 0.8741 to 0.8746 V at the crossings (X) |
+| Current from the 1.8 V rail at mid-code | at most 60 | 25.27 | uA | tt | A | met |
 | Output error at written codes | at most 2.5 | 1.20 | mV | ff_hot_passives_high | X | met at the crossings; the three corners not run on these circuits |
 | Settling after ten full-scale writes 10 us apart | at most 2 | 1.469 | ms | ss_cold | B | met at ss_cold, with 185 mV of vsw droop (76 mV on the first circuit); tt and ff_hot not run on these circuits |
 | DNL of the drawn string alone, with mismatch | at most 0.5 | 0.0293 | LSB | ss_cold sample 4 | S | met, extracted; open in signoff (see below) |
