@@ -69,7 +69,7 @@ Leaf cells are xschem schematics under xschem/, each size with its reason beside
 | Cell | View | Ports | Content |
 |---|---|---|---|
 | caval_ladder | xschem leaf | vref, lo, hi, vss | res_high_po segments 2.85 um x 3.1 um, the unit's length: 1,536 below the string and 410 above |
-| caval_string | xschem leaf, drawn | tap[1024:0], vss | 1,024 res_high_po units, 5.73 um x 3.1 um, each its own instance; drawn by layout/caval_string.tcl |
+| caval_string | xschem leaf, drawn | tap[1024:0], vss | 1,024 res_high_po units, 5.73 um x 3.1 um, each its own instance, drawn by layout/caval_string.tcl |
 | caval_mux2 | xschem leaf | a0, a1, y, s, sb, nwell, pwell, vss | two transmission gates, nfet_01v8_lvt in a deep n-well and pfet_01v8, 3 um / 0.15 um |
 | caval_tree | xschem bus level | in[1023:0], y, s[9:0], sb[9:0], nwell, pwell, vss | 1,023 caval_mux2 in ten levels, bit 0 at the leaves |
 | caval_core | xschem bus level | vref, vss, s[9:0], sb[9:0], y | ladder, string and tree, with the tree's p-well on tap[0] and its n-well on tap[1024] |
@@ -112,4 +112,4 @@ caval_string is drawn by layout/caval_string.tcl in Magic: 1,024 units in a 32 x
 
 ## Design review
 
-The findings of the plan's reviews, their fixes and the runs that cover them are kept in doc/design_review.rst. Design failures met during the work are kept as short notes under doc/notes/.
+The findings of the reviews of the plan and of the tree-well change, their fixes and the runs that cover them are kept in the Design review document (doc/). Each block's shortest bench at the crossings of the ranges is recorded in Crossings. Design failures met during the work are kept as short notes under doc/notes/.
