@@ -109,7 +109,7 @@ named in each row.
        time steps, tolerances and frequency grids were cut where each figure moved by
        under 1 %.
      - Run A (signoff run of commit 55a928d in a fresh clone, 5 jobs, on a machine
-       loaded by other simulations): 452 CPU-minutes without the rewrite bench,
+       loaded by other simulations): 486 CPU-minutes for signoff/caval.toml,
        taps 169.9 for 90 runs and codes 160.6 for 15 (up to 17 minutes a run at
        ss_cold), two to three times the unloaded seconds. Counted from single unloaded runs, both configurations
        come to about 200 CPU-minutes against 150, and a codes run at ss_cold passes 10

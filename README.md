@@ -20,7 +20,7 @@ vdd 1.8 V --> caval_rail --> vsw (code buffers)
 
 The circuits changed in this version: the tree's wells moved onto the window's ends with 3 um switches, the ladder is built from segments of the unit's length, and caval_string is drawn and simulated from its extracted layout (capacitance only) in every bench. No whole sign-off of this version has finished yet. The figures below come from the runs named in the last column, all on the schematic with the extracted string unless the row says otherwise, and every run used the circuits of commit 1b64aee or later, which do not differ in any device.
 
-- Run A is `signoff run signoff/caval.toml` in a fresh clone of commit 55a928d (`bash .ci/run`, empty HOME, 5 jobs), on an 8-core machine shared with other simulations. Every row of it is complete except rewrite; its planted fault and the string's configuration had not run when this version was closed.
+- Run A is `signoff run signoff/caval.toml` in a fresh clone of commit 55a928d (`bash .ci/run`, empty HOME, 5 jobs), on an 8-core machine shared with other simulations. Every row of it is complete at every corner and sample; its planted fault was running and the string's configuration had not run when this version was closed.
 - Run B is `signoff sim` of single benches on the same commit or on 42e92f2 (same circuits), at the corners given.
 - Run X is `make crossings` (Crossings), five crossings of the ranges, no mismatch.
 - Run S is `signoff sim signoff/caval_string.toml string` at each corner with 5 samples, on the drawn string alone.
@@ -42,7 +42,7 @@ The circuits changed in this version: the tree's wells moved onto the window's e
 | Current from the 1.8 V rail at mid-code | at most 60 | 25.27 | uA | tt | A | met |
 | Output error at written codes, typical corner | at most 2.5 | 0.86 | mV | tt | A | met |
 | Output error at written codes, every corner | at most 2.5 | 1.03 | mV | ss_cold (0.91 at ff_hot) | A | met; 0.92 to 1.20 mV at the crossings (X) |
-| Settling after ten full-scale writes 10 us apart | at most 2 | 1.469 | ms | ss_cold | B | met at ss_cold, with 185 mV of vsw droop (76 mV on the first circuit); tt and ff_hot not run on these circuits |
+| Settling after ten full-scale writes 10 us apart | at most 2 | 1.469 | ms | ss_cold (1.181 at tt, 0.913 at ff_hot) | A | met, with 185 mV to 250 mV of vsw droop (76 mV to 103 mV on the first circuit) |
 | DNL of the drawn string alone, with mismatch | at most 0.5 | 0.0293 | LSB | ss_cold sample 4 | S | met, extracted; open in signoff (see below) |
 
 DRC of caval_string is clean in Magic and KLayout and LVS matches in netgen (`signoff run signoff/caval_string.toml`, 1,024 devices). Its row string_dnl stops in signoff before it simulates, because the string bench has no supply and the locked row gives no reason for a deck without vdd, so it stands on signoff/pending with the figures of run S. The model, the logic and its flow are not built yet, so their six rows are not measured and stand on the pending list.
@@ -97,10 +97,10 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 | startup | caval_dac, vref present from t = 0, code 512 | tran, vdd ramp of 1 us and of 1 ms, output 4 ms after the ramp | vout_v, ready_us | 2 ramps at each of 3 corners | 27.2 min in run A; about 11 min unloaded |
 | current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | 2.1 min in run A |
 | function | caval_dac | tran, codes 0, 512 and 1023 written with 1 ns edges through 1 kOhm, read 2.4 ms after each write | error_mv | 3 corners | 13.6 min in run A; about 4 min unloaded |
-| rewrite | caval_dac | tran, ten full-scale writes 10 us apart, settling after the last | settle_ms, vsw_droop_mv | 3 corners | about 28 min (540 to 570 s a run) |
+| rewrite | caval_dac | tran, ten full-scale writes 10 us apart, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 42.0 min in run A (longest run 14.7 min); about 28 min unloaded (540 to 570 s a run) |
 | string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | about 3 min with DRC, LVS and extraction (2 to 5 s a run) |
 
-The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders. Run A measured every bench but rewrite and the string's configuration on a machine that other simulations loaded to about nine runs at once, so its runs took two to three times as long as alone (a taps run takes 47 s to 53 s alone, a codes run at tt about 160 s): 452 CPU-minutes without rewrite. The unloaded figures are the seconds of single runs at tt, from the measurements of the bench changes (CPU time of the benches), times the number of runs. Every whole-DAC run first spends about 40 s unloaded expanding the kit's 4,100 MOSFET subcircuits, which no setting changes.
+The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders. Run A measured every bench of signoff/caval.toml on a machine that other simulations loaded to about nine runs at once, so its runs took two to three times as long as alone (a taps run takes 47 s to 53 s alone, a codes run at tt about 160 s): 486 CPU-minutes in all, with codes at ss_cold up to 17 minutes a run and rewrite up to 14.7. The unloaded figures are the seconds of single runs at tt, from the measurements of the bench changes (CPU time of the benches), times the number of runs. Every whole-DAC run first spends about 40 s unloaded expanding the kit's 4,100 MOSFET subcircuits, which no setting changes.
 
 The count does not close. Unloaded, the two configurations come to about 200 CPU-minutes, against the 150 CPU-minutes that this version aims at: taps about 70, codes about 50, rewrite about 28, the other benches about 45, the string's configuration about 3, and the planted faults about 7 (the Miller capacitor fault reruns the loop bench at three corners, the layout fault reruns LVS). On two cores that is about 100 minutes of simulation, which still fits CI's 120 minutes. The codes bench at ss_cold passes 10 minutes a run, because its operating point at code 0 still needs gmin stepping there, and a rewrite run comes within a minute of it. A whole-DAC run holds about 2.7 GB, which is why `make test` runs 7 jobs (SIGNOFF_JOBS).
 
