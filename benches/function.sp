@@ -1,5 +1,5 @@
 caval function
-* codes 0, 512 and 1023 written with real edges, error against 0.750 V + code x 244.14 uV
+* codes 1023, 0 and 512 written with real edges, error against 0.750 V + code x 244.14 uV
 
 .include $ROOT/benches/include/dac.sp
 
@@ -10,19 +10,19 @@ caval function
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
 
-* code 0, then 512 at 0.25 ms, then 1023 at 2.75 ms, 1 ns edges
-vtop top 0 pwl(0 0 0.25m 0 0.250001m {vdd})
-vlow low 0 pwl(0 0 2.75m 0 2.750001m {vdd})
-vbit9 top bit9 0
-vbit0 low bit0 0
-vbit1 low bit1 0
-vbit2 low bit2 0
-vbit3 low bit3 0
-vbit4 low bit4 0
-vbit5 low bit5 0
-vbit6 low bit6 0
-vbit7 low bit7 0
-vbit8 low bit8 0
+* code 1023, then 0 at 0.25 ms, then 512 at 2.75 ms, 1 ns edges
+* The run starts at code 1023 and each bit has its own source, because the operating point at
+* code 0 needs gmin stepping at ss_cold, and at every corner with the bits hung from one source.
+vbit9 bit9 0 pwl(0 {vdd} 0.25m {vdd} 0.250001m 0 2.75m 0 2.750001m {vdd})
+vbit0 bit0 0 pwl(0 {vdd} 0.25m {vdd} 0.250001m 0)
+vbit1 bit1 0 pwl(0 {vdd} 0.25m {vdd} 0.250001m 0)
+vbit2 bit2 0 pwl(0 {vdd} 0.25m {vdd} 0.250001m 0)
+vbit3 bit3 0 pwl(0 {vdd} 0.25m {vdd} 0.250001m 0)
+vbit4 bit4 0 pwl(0 {vdd} 0.25m {vdd} 0.250001m 0)
+vbit5 bit5 0 pwl(0 {vdd} 0.25m {vdd} 0.250001m 0)
+vbit6 bit6 0 pwl(0 {vdd} 0.25m {vdd} 0.250001m 0)
+vbit7 bit7 0 pwl(0 {vdd} 0.25m {vdd} 0.250001m 0)
+vbit8 bit8 0 pwl(0 {vdd} 0.25m {vdd} 0.250001m 0)
 
 .save v(out) v(ready) v(xdac.ibias) v(vdd)
 
@@ -45,9 +45,9 @@ if bias_start < 0.3
 end
 
 * read each code 2.4 ms after its write
-meas tran out0 find v(out) at=0.2m
-meas tran out512 find v(out) at=2.65m
-meas tran out1023 find v(out) at=5.15m
+meas tran out1023 find v(out) at=0.2m
+meas tran out0 find v(out) at=2.65m
+meas tran out512 find v(out) at=5.15m
 let error0 = (out0 - 0.750) * 1e3
 let error512 = (out512 - 0.750 - 512 * 244.14e-6) * 1e3
 let error1023 = (out1023 - 0.750 - 1023 * 244.14e-6) * 1e3

@@ -10,20 +10,39 @@ caval rewrite
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
 
-* all bits toggle together every 10 us from 50 us, ending at code 1023 after the tenth write at 140 us
-vstep step 0 pwl(0 0 50u 0 50.001u {vdd} 60u {vdd} 60.001u 0 70u 0 70.001u {vdd} 80u {vdd} 80.001u 0
-+ 90u 0 90.001u {vdd} 100u {vdd} 100.001u 0 110u 0 110.001u {vdd} 120u {vdd} 120.001u 0
-+ 130u 0 130.001u {vdd} 140u {vdd} 140.001u 0 150u 0 150.001u {vdd})
-vbit0 step bit0 0
-vbit1 step bit1 0
-vbit2 step bit2 0
-vbit3 step bit3 0
-vbit4 step bit4 0
-vbit5 step bit5 0
-vbit6 step bit6 0
-vbit7 step bit7 0
-vbit8 step bit8 0
-vbit9 step bit9 0
+* all bits toggle together every 10 us from 50 us to 150 us, from code 1023 to code 0
+* The run starts at code 1023 and each bit has its own source, because the operating point at
+* code 0 needs gmin stepping at ss_cold, and at every corner with the bits hung from one source.
+vbit0 bit0 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 60u 0 60.001u {vdd} 70u {vdd} 70.001u 0 80u 0 80.001u {vdd}
++ 90u {vdd} 90.001u 0 100u 0 100.001u {vdd} 110u {vdd} 110.001u 0 120u 0 120.001u {vdd}
++ 130u {vdd} 130.001u 0 140u 0 140.001u {vdd} 150u {vdd} 150.001u 0)
+vbit1 bit1 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 60u 0 60.001u {vdd} 70u {vdd} 70.001u 0 80u 0 80.001u {vdd}
++ 90u {vdd} 90.001u 0 100u 0 100.001u {vdd} 110u {vdd} 110.001u 0 120u 0 120.001u {vdd}
++ 130u {vdd} 130.001u 0 140u 0 140.001u {vdd} 150u {vdd} 150.001u 0)
+vbit2 bit2 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 60u 0 60.001u {vdd} 70u {vdd} 70.001u 0 80u 0 80.001u {vdd}
++ 90u {vdd} 90.001u 0 100u 0 100.001u {vdd} 110u {vdd} 110.001u 0 120u 0 120.001u {vdd}
++ 130u {vdd} 130.001u 0 140u 0 140.001u {vdd} 150u {vdd} 150.001u 0)
+vbit3 bit3 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 60u 0 60.001u {vdd} 70u {vdd} 70.001u 0 80u 0 80.001u {vdd}
++ 90u {vdd} 90.001u 0 100u 0 100.001u {vdd} 110u {vdd} 110.001u 0 120u 0 120.001u {vdd}
++ 130u {vdd} 130.001u 0 140u 0 140.001u {vdd} 150u {vdd} 150.001u 0)
+vbit4 bit4 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 60u 0 60.001u {vdd} 70u {vdd} 70.001u 0 80u 0 80.001u {vdd}
++ 90u {vdd} 90.001u 0 100u 0 100.001u {vdd} 110u {vdd} 110.001u 0 120u 0 120.001u {vdd}
++ 130u {vdd} 130.001u 0 140u 0 140.001u {vdd} 150u {vdd} 150.001u 0)
+vbit5 bit5 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 60u 0 60.001u {vdd} 70u {vdd} 70.001u 0 80u 0 80.001u {vdd}
++ 90u {vdd} 90.001u 0 100u 0 100.001u {vdd} 110u {vdd} 110.001u 0 120u 0 120.001u {vdd}
++ 130u {vdd} 130.001u 0 140u 0 140.001u {vdd} 150u {vdd} 150.001u 0)
+vbit6 bit6 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 60u 0 60.001u {vdd} 70u {vdd} 70.001u 0 80u 0 80.001u {vdd}
++ 90u {vdd} 90.001u 0 100u 0 100.001u {vdd} 110u {vdd} 110.001u 0 120u 0 120.001u {vdd}
++ 130u {vdd} 130.001u 0 140u 0 140.001u {vdd} 150u {vdd} 150.001u 0)
+vbit7 bit7 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 60u 0 60.001u {vdd} 70u {vdd} 70.001u 0 80u 0 80.001u {vdd}
++ 90u {vdd} 90.001u 0 100u 0 100.001u {vdd} 110u {vdd} 110.001u 0 120u 0 120.001u {vdd}
++ 130u {vdd} 130.001u 0 140u 0 140.001u {vdd} 150u {vdd} 150.001u 0)
+vbit8 bit8 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 60u 0 60.001u {vdd} 70u {vdd} 70.001u 0 80u 0 80.001u {vdd}
++ 90u {vdd} 90.001u 0 100u 0 100.001u {vdd} 110u {vdd} 110.001u 0 120u 0 120.001u {vdd}
++ 130u {vdd} 130.001u 0 140u 0 140.001u {vdd} 150u {vdd} 150.001u 0)
+vbit9 bit9 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 60u 0 60.001u {vdd} 70u {vdd} 70.001u 0 80u 0 80.001u {vdd}
++ 90u {vdd} 90.001u 0 100u 0 100.001u {vdd} 110u {vdd} 110.001u 0 120u 0 120.001u {vdd}
++ 130u {vdd} 130.001u 0 140u 0 140.001u {vdd} 150u {vdd} 150.001u 0)
 
 .save v(out) v(ready) v(xdac.ibias) v(vdd) v(xdac.vsw)
 

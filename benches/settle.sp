@@ -1,5 +1,5 @@
 caval settle
-* full-scale step, code 0 to 1023 and back, settling to 0.5 LSB
+* full-scale step, code 1023 to 0 and back, settling to 0.5 LSB
 
 .include $ROOT/benches/include/dac.sp
 
@@ -11,17 +11,18 @@ vdd vdd 0 {vdd}
 vref vref 0 {vref}
 
 * all bits switch together, 1 ns edges at 50 us and 2.55 ms
-vstep step 0 pwl(0 0 50u 0 50.001u {vdd} 2.55m {vdd} 2.550001m 0)
-vbit0 step bit0 0
-vbit1 step bit1 0
-vbit2 step bit2 0
-vbit3 step bit3 0
-vbit4 step bit4 0
-vbit5 step bit5 0
-vbit6 step bit6 0
-vbit7 step bit7 0
-vbit8 step bit8 0
-vbit9 step bit9 0
+* The run starts at code 1023 and each bit has its own source, because the operating point at
+* code 0 needs gmin stepping at ss_cold, and at every corner with the bits hung from one source.
+vbit0 bit0 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 2.55m 0 2.550001m {vdd})
+vbit1 bit1 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 2.55m 0 2.550001m {vdd})
+vbit2 bit2 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 2.55m 0 2.550001m {vdd})
+vbit3 bit3 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 2.55m 0 2.550001m {vdd})
+vbit4 bit4 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 2.55m 0 2.550001m {vdd})
+vbit5 bit5 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 2.55m 0 2.550001m {vdd})
+vbit6 bit6 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 2.55m 0 2.550001m {vdd})
+vbit7 bit7 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 2.55m 0 2.550001m {vdd})
+vbit8 bit8 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 2.55m 0 2.550001m {vdd})
+vbit9 bit9 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 2.55m 0 2.550001m {vdd})
 
 .save v(out) v(ready) v(xdac.ibias) v(vdd)
 
@@ -52,10 +53,10 @@ linearize v(out)
 
 * final values 2.5 ms after each edge, band of 0.5 LSB
 let band = 122.07e-6
-meas tran bottom find v(out) at=5.05m
-meas tran high find v(out) at=2.549m
-let rising = (time gt 50u) * (time lt 2.549m) * (abs(v(out) - high) gt band) * (time - 50u)
-let falling = (time gt 2.55m) * (abs(v(out) - bottom) gt band) * (time - 2.55m)
+meas tran bottom find v(out) at=2.549m
+meas tran high find v(out) at=5.05m
+let falling = (time gt 50u) * (time lt 2.549m) * (abs(v(out) - bottom) gt band) * (time - 50u)
+let rising = (time gt 2.55m) * (abs(v(out) - high) gt band) * (time - 2.55m)
 let up_ms = vecmax(rising) * 1e3
 let down_ms = vecmax(falling) * 1e3
 echo "settle: rising $&up_ms ms to $&high V, falling $&down_ms ms to $&bottom V"

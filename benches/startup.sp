@@ -25,7 +25,10 @@ let step = 20u
 if ramp > 100u
   let step = 5u
 end
-tran 1u $&stop 0 $&step
+
+* The supply starts at zero, so the run starts from rest instead of from an operating point,
+* whose start values belong to a supply that is up.
+tran 1u $&stop 0 $&step uic
 
 * bias up and ready risen at the end of the run
 let last = length(time) - 1

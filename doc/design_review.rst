@@ -128,9 +128,15 @@ named in each row.
        codes 0, 512 and 1023 at tt, 11.4, 67.0 and 163 kOhm at ss_cold, 4.2, 4.8 and
        5.5 kOhm at ff_hot, against 100 kOhm at mid-code and 500 kOhm at the ends.
        In run A all 90 taps runs and the 5 codes runs at tt converged without gmin
-       stepping, and so did psrr and noise at the three corners. The codes sweep at
-       ss_cold and the settle and function transients still need dynamic gmin stepping
-       at code 0, and the loop bench at ss_cold. Open.
+       stepping, and so did psrr and noise at the three corners. Code 0 still needed
+       it: the transient benches hung their bits from one source through 0 V sources,
+       which kept code 0 from converging at every corner, and the buffer's tail started
+       at its mid-window value, which kept code 0 from converging at ss_cold. Each bit
+       now has its own source, the transient benches start at code 1023, the startup
+       bench starts from rest, and the buffer's tail has no start value (note
+       "Operating points at code 0"). Run V, signoff sim of single benches at the three
+       corners on the circuits of this change (schematic with the extracted string),
+       converged without gmin stepping in settle, rewrite, function and startup.
    * - C3
      - tap[0] fell by about 0.9 mV at ss_cold and by 2.3 mV at the crossing ss, -40 C,
        res low (ladder and string alone), because a string unit has 24 % of its
@@ -148,17 +154,18 @@ named in each row.
    * - C4
      - Rejection of the rail was 58.6 dB at ss_cold, under the 66 dB stretch row.
      - low
-     - None merged yet. A diagnostic run with one supply source for each path
-       (rail filter and gate lines, buffer, bias, code pin) found that the rail path
-       sets the worst frequency at every corner, flat between the rail filter's corner
-       near 100 Hz and the post-filter's near 1 kHz, with the buffer's plateau 7 to 8 dB
-       below it. A rail filter of 9.6 MOhm (corner near 33 Hz) took the psrr bench to
-       70.4, 69.5 and 70.8 dB at tt, ss_cold and ff_hot, with the loop, noise and
-       startup rows still met, but its settling and rewrite rows were not yet run when
-       this change was closed, so it waits for a full corner run.
-     - Diagnostic and attempt on commit 1b64aee in a separate worktree (schematic):
-       paths at tt -62.8 dB (rail), -70.2 dB (buffer), -103.5 dB (bias), -148.6 dB
-       (code pin). The stretch row stays missed in this change: 62.2 dB at ff_hot and 62.3 dB at ss_cold on the present circuits (single psrr runs, schematic with the extracted string).
+     - A diagnostic run with one supply source for each path (rail filter and gate
+       lines, buffer, bias, code pin) found that the rail path set the worst frequency
+       at every corner, flat between the rail filter's corner near 100 Hz and the
+       post-filter's near 1 kHz, with the buffer's plateau 7 to 8 dB below it. The rail
+       filter is now 9.6 MOhm (eight res_high_po segments of 1,290 um), so its corner
+       is near 33 Hz and the buffer's plateau sets the worst frequency at tt and
+       ss_cold.
+     - Diagnostic on commit 1b64aee (schematic): paths at tt -62.8 dB (rail), -70.2 dB
+       (buffer), -103.5 dB (bias), -148.6 dB (code pin). With the 9.6 MOhm filter (note
+       "Supply rejection by path", single runs, schematic with the extracted string):
+       psrr 70.4, 69.5 and 70.8 dB at tt, ss_cold and ff_hot, with every other row of
+       the DAC met at the three corners. Met at 66 dB; see the README for the CI run.
    * - C5
      - make sim ran 30 taps samples and 5 codes samples, 15 minutes on 8 cores, for a
        first look.

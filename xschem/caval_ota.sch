@@ -209,5 +209,6 @@ C {lab_pin.sym} 60 730 0 1 {name=l52 lab=vss}
 C {capa.sym} 150 700 0 0 {name=CW6 m=1 value=20f}
 C {lab_pin.sym} 150 670 0 1 {name=l53 lab=inn}
 C {lab_pin.sym} 150 730 0 1 {name=l54 lab=vss}
-C {code.sym} -400 -700 0 0 {name=START only_toplevel=false value="* Start the first stage near its working point.
-.nodeset v(first)=\{vdd-0.855\} v(mirror)=\{vdd-0.86\} v(tail)=0.4"}
+C {code.sym} -400 -700 0 0 {name=START only_toplevel=false value="* Start the first stage near its working point. The tail is left free, because it follows
+* the input across the window, and a start at mid-window kept code 0 from converging at ss_cold.
+.nodeset v(first)=\{vdd-0.855\} v(mirror)=\{vdd-0.86\}"}

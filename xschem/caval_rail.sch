@@ -4,14 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {vsw feeds the code buffers and the tree n-wells, whose 3 to 4 pF couple into the string} -60 -260 0 0 0.3 0.3 {}
-T {3.2 MOhm into 500 pF puts the corner near 100 Hz, so the tree path sits near -65 dB} -60 -230 0 0 0.3 0.3 {}
+T {vsw feeds the code buffers, whose high gate lines couple into the string through the tree's switches} -60 -260 0 0 0.3 0.3 {}
+T {9.6 MOhm into 500 pF puts the corner near 33 Hz, so the rail path sits near -72 dB at tt} -60 -230 0 0 0.3 0.3 {}
 T {500 pF reservoir as MOS gate under the filter capacitor: a full code change droops vsw by about 10 mV} -60 -200 0 0 0.3 0.3 {}
-T {Diode charges vsw to vdd - Vt at power-up and is off once vsw is up} -60 -170 0 0 0.3 0.3 {}
+T {Diode charges vsw to vdd - Vt at power-up and is off once vsw is up; the resistor brings the rest with a 4.8 ms time constant} -60 -170 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -260 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -230 0 0 {name=p2 lab=vsw}
 C {iopin.sym} -300 -200 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=RR[7:0] L=430 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {eight 1,290 um segments: the count is kept so that the mismatch draws after them do not move} 60 -60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=RR[7:0] L=1290 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd,rail[6:0]}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=rail[6:0],vsw}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}

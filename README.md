@@ -74,7 +74,7 @@ Leaf cells are xschem schematics under xschem/, each size with its reason beside
 | caval_tree | xschem bus level | in[1023:0], y, s[9:0], sb[9:0], nwell, pwell, vss | 1,023 caval_mux2 in ten levels, bit 0 at the leaves |
 | caval_core | xschem bus level | vref, vss, s[9:0], sb[9:0], y | ladder, string and tree, with the tree's p-well on tap[0] and its n-well on tap[1024] |
 | caval_codebuf | xschem leaf | d, s, sb, vsw, vss | two inverters on vsw, hvt PMOS 2 um / 0.35 um so that their leakage does not droop vsw |
-| caval_rail | xschem leaf | vdd, vsw, vss | 3.2 MOhm res_high_po into a 500 pF MOS reservoir, with a diode that charges vsw at power-up |
+| caval_rail | xschem leaf | vdd, vsw, vss | 9.6 MOhm res_high_po into a 500 pF MOS reservoir, with a diode that charges vsw at power-up |
 | caval_ota | xschem leaf | inp, inn, out, ibias, vdd, vss | two-stage Miller OTA, nfet_01v8_lvt input pair 80 um / 2 um |
 | caval_bias | xschem leaf | ibias, ready, vdd, vss | beta multiplier with start-up, 1 uA out, ready once the current is established |
 | caval_filter | xschem leaf | in, out, vss | Rf 770 kOhm res_high_po, Cf 200 pF cap_mim_m3_1 |
@@ -84,7 +84,7 @@ The logic (caval_ctrl) and the caval top are not built yet. When they are, caval
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/ that prints its figures as `name = number`. Every whole-DAC bench includes benches/include/dac.sp, which drives the code pins through 1 kOhm and loads the output with the regulator's pin (20 pF and 1 GOhm). One vdd source feeds every vdd pin. Each bench checks that the bias is up, or for taps that the rail is up and the tree passes the held tap, before it measures. The rail, the bias, the buffer, the window ends and the tree's upper five levels carry start values for the operating point in their own cells. The taps, psrr, noise, loop and string benches solve their operating points to a reltol of 1e-6 and the codes bench to 1e-7. The transient benches use 1e-5 (settle, rewrite) or 1e-4 (function, startup) with steps of at most 20 us, which resolves their bands of 0.5 LSB and 2.5 mV (5 us in the 1 ms ramp of startup).
+Each bench is a plain ngspice deck under benches/ that prints its figures as `name = number`. Every whole-DAC bench includes benches/include/dac.sp, which drives the code pins through 1 kOhm and loads the output with the regulator's pin (20 pF and 1 GOhm). One vdd source feeds every vdd pin. Each bench checks that the bias is up, or for taps that the rail is up and the tree passes the held tap, before it measures. The rail, the bias, the buffer, the window ends and the tree's upper five levels carry start values for the operating point in their own cells. Each code bit has its own source, and the transient benches start at code 1023, so that no operating point needs gmin stepping. The taps, psrr, noise, loop and string benches solve their operating points to a reltol of 1e-6 and the codes bench to 1e-7. The transient benches use 1e-5 (settle, rewrite) or 1e-4 (function, startup) with steps of at most 20 us, which resolves their bands of 0.5 LSB and 2.5 mV (5 us in the 1 ms ramp of startup).
 
 | Bench | Circuit | Analysis | Figures | Runs | CPU time |
 |---|---|---|---|---|---|
@@ -92,12 +92,12 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 | codes | caval_dac | one dc sweep over 32 codes, taps and output of the same points, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | 160.6 min in run A: 8.1 to 9.3 min a run at tt, 14.2 to 17.0 at ss_cold, 7.5 to 7.9 at ff_hot; about 50 min unloaded |
 | psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | 6.5 min in run A |
 | noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 10 points a decade | vn_uv, density_1hz_nv | 3 corners | 28.6 min in run A (longest run 10.1 min); about 13 min unloaded |
-| settle | caval_dac | tran, all bits from 0 to 1023 and back | settle_ms | 3 corners | 15.7 min in run A; about 8 min unloaded |
+| settle | caval_dac | tran, all bits from 1023 to 0 and back | settle_ms | 3 corners | 15.7 min in run A; about 8 min unloaded |
 | loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | 19.8 min in run A; about 6 min unloaded |
-| startup | caval_dac, vref present from t = 0, code 512 | tran, vdd ramp of 1 us and of 1 ms, output 4 ms after the ramp | vout_v, ready_us | 2 ramps at each of 3 corners | 27.2 min in run A; about 11 min unloaded |
+| startup | caval_dac, vref present from t = 0, code 512 | tran from rest, vdd ramp of 1 us and of 1 ms, output 4 ms after the ramp | vout_v, ready_us | 2 ramps at each of 3 corners | 27.2 min in run A; about 11 min unloaded |
 | current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | 2.1 min in run A |
-| function | caval_dac | tran, codes 0, 512 and 1023 written with 1 ns edges through 1 kOhm, read 2.4 ms after each write | error_mv | 3 corners | 13.6 min in run A; about 4 min unloaded |
-| rewrite | caval_dac | tran, ten full-scale writes 10 us apart, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 42.0 min in run A (longest run 14.7 min); about 28 min unloaded (540 to 570 s a run) |
+| function | caval_dac | tran, codes 1023, 0 and 512 written with 1 ns edges through 1 kOhm, read 2.4 ms after each write | error_mv | 3 corners | 13.6 min in run A; about 4 min unloaded |
+| rewrite | caval_dac | tran, ten full-scale writes 10 us apart from code 1023, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 42.0 min in run A (longest run 14.7 min); about 28 min unloaded (540 to 570 s a run) |
 | string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | about 3 min with DRC, LVS and extraction (2 to 5 s a run) |
 
 The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders. Run A measured every bench of signoff/caval.toml on a machine that other simulations loaded to about nine runs at once, so its runs took two to three times as long as alone (a taps run takes 47 s to 53 s alone, a codes run at tt about 160 s): 486 CPU-minutes in all, with codes at ss_cold up to 17 minutes a run and rewrite up to 14.7. The unloaded figures are the seconds of single runs at tt, from the measurements of the bench changes (CPU time of the benches), times the number of runs. Every whole-DAC run first spends about 40 s unloaded expanding the kit's 4,100 MOSFET subcircuits, which no setting changes.

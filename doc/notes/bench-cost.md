@@ -107,3 +107,18 @@ psrr keeps its grid, because its figure is the worst point of the sweep. Both be
 ## Merging rewrite into settle
 
 A run of rewrite costs about 540 s at tt after the change, nearly all of it in the ten writes, and a run of settle about 160 s. As the second half of settle, the writes would make one run of about 650 s at tt on this machine, over the 10 minutes, so the two benches stay separate.
+
+## Model building
+
+The time before the first iteration was profiled on the taps deck at tt (`perf record` on `ngspice -b` with signoff's start-up file, schematic with the extracted string). More than half of the samples fall in string comparisons inside ngspice's set-up. The time grows faster than the number of kit instances that carry their own model card, which is every MOSFET and every res_high_po. Repeats of the same deck on this machine differed by up to 1.5 times, so each variant was run beside the full deck.
+
+| Deck at tt | Expansion s |
+|---|---|
+| taps deck as signed off (4,100 MOSFETs, 1,156 string units, 1,946 ladder segments) | 37 to 58 |
+| without the ladder | 28 to 35 |
+| without the string | 34 to 41 |
+| without ladder and string | 23 |
+| without the tree | 2.7 |
+| 4,000 kit MOSFETs alone, top level (2,000 n and 2,000 p) | 14 to 17 |
+
+Numeric junction areas in place of the schematic's expressions, the tree and the core flattened into the deck, and the tree placed before the resistors each moved the time by less than the scatter between repeats. The ladder's 1,946 segments of the unit's length (Design review, case C3) cost about 20 s of every whole-DAC run. Fewer segments would need narrower ones, whose width bias does not follow the string's over the res corners, or longer ones, which lose the head-to-body ratio that case C3 restored, so the ladder stays.

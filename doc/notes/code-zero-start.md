@@ -1,0 +1,18 @@
+# Operating points at code 0
+
+The settle, function and rewrite benches began at code 0, and their first operating point needed dynamic gmin stepping at every corner. The codes sweep needed it at code 0 at ss_cold, and the startup bench at its zero-supply start at tt and ss_cold.
+
+Single operating points of the function deck at tt (schematic with the extracted string, `ngspice -b` with signoff's start-up file) showed two causes.
+
+| Case at tt | Newton iterations |
+|---|---|
+| code 0, bits hung from one PWL source through 0 V sources (as the benches were) | failed at 100, then gmin stepping |
+| the same, with itl1 = 400 | 319, direct |
+| code 0, bits driven by VCVS from that source | failed at 100, then gmin stepping |
+| code 0, each bit on its own source | 21, direct |
+| code 512, bits hung from one source | 21, direct |
+| code 1023, bits hung from one source | 17, direct |
+
+At ss_cold, with each bit on its own source, code 1023 converged in 24 iterations and code 512 in 27, but code 0 did not converge within 1,351 iterations (itl1 = 1000) and needed dynamic gmin stepping. Start values for the OTA's nodes and the tree's nodes at their code-0 solution did not help at tt with the bits hung from one source. The cause at ss_cold was not found.
+
+Fix: every bit of the transient benches has its own source, and they start at code 1023. The settle bench steps from 1023 to 0 and back, the function bench writes 1023, 0 and 512 in that order, and the rewrite bench toggles from 1023 and ends at code 0. The codes sweep starts at code 1023, takes the pairs in falling order and reaches code 0 last, from the solution at code 63. The startup bench starts from rest (`uic`), because its supply starts at zero and the cells' start values belong to a supply that is up.
