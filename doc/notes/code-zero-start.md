@@ -13,6 +13,6 @@ Single operating points of the function deck at tt (schematic with the extracted
 | code 512, bits hung from one source | 21, direct |
 | code 1023, bits hung from one source | 17, direct |
 
-At ss_cold, with each bit on its own source, code 1023 converged in 24 iterations and code 512 in 27, but code 0 did not converge within 1,351 iterations (itl1 = 1000) and needed dynamic gmin stepping. Start values for the OTA's nodes and the tree's nodes at their code-0 solution did not help at tt with the bits hung from one source. The cause at ss_cold was not found.
+At ss_cold, with each bit on its own source, code 1023 converged in 24 iterations and code 512 in 27, but code 0 did not converge within 1,351 iterations (itl1 = 1000) and needed dynamic gmin stepping. There the buffer's tail sits at 0.240 V, and its start value was 0.4 V. With the tail's start value removed and those of the first stage kept, code 0 converged in 29 iterations. With every start value of the buffer at its code-0 solution (tail 0.24 V), or with none in the buffer at all, it still needed gmin stepping, so why the tail's start value hinders Newton there was not found.
 
-Fix: every bit of the transient benches has its own source, and they start at code 1023. The settle bench steps from 1023 to 0 and back, the function bench writes 1023, 0 and 512 in that order, and the rewrite bench toggles from 1023 and ends at code 0. The codes sweep starts at code 1023, takes the pairs in falling order and reaches code 0 last, from the solution at code 63. The startup bench starts from rest (`uic`), because its supply starts at zero and the cells' start values belong to a supply that is up.
+Fix: the buffer's tail has no start value, since it follows the input across the window. Every bit of the transient benches has its own source, and they start at code 1023. The settle bench steps from 1023 to 0 and back, the function bench writes 1023, 0 and 512 in that order, and the rewrite bench toggles from 1023 and ends at code 0. The startup bench starts from rest (`uic`), because its supply starts at zero and the cells' start values belong to a supply that is up.
