@@ -136,7 +136,9 @@ named in each row.
        bench starts from rest, and the buffer's tail has no start value (note
        "Operating points at code 0"). Run V, signoff sim of single benches at the three
        corners on the circuits of this change (schematic with the extracted string),
-       converged without gmin stepping in settle, rewrite, function and startup.
+       converged without gmin stepping in settle, rewrite, function, startup, and in
+       codes and loop at ss_cold. At the crossing ss, -40 C, 1.62 V, res and cap low,
+       the loop bench's operating points at code 0 still need it (Crossings).
    * - C3
      - tap[0] fell by about 0.9 mV at ss_cold and by 2.3 mV at the crossing ss, -40 C,
        res low (ladder and string alone), because a string unit has 24 % of its
@@ -150,7 +152,7 @@ named in each row.
      - taps bench, run A, 30 samples a corner: tap[0] from 0.74940 V to 0.74978 V at
        ss_cold (0.74889 V to 0.74918 V on the first circuit), 0.74969 V to 0.75007 V at
        tt and 0.75039 V to 0.75076 V at ff_hot. The function bench gives 0.92 mV to
-       1.20 mV at the five crossings (make crossings).
+       1.21 mV at the five crossings (make crossings on commit 13c3f94).
    * - C4
      - Rejection of the rail was 58.6 dB at ss_cold, under the 66 dB stretch row.
      - low
