@@ -8,7 +8,9 @@ cases C1 to C5, a review of the plan for the remaining work gave D1 to D5, and a
 by reading of the change that moved the tree's wells gave T1 and T2. Each finding below
 gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Results are from the schematic unless a row says extracted, at the run
-named in each row.
+named in each row. Run A is `signoff run signoff/caval.toml` in a fresh clone of commit
+55a928d (5 jobs, on a machine loaded by other simulations). Run C is the CI run
+(`bash .ci/run`) in a fresh clone of commit 50d3cfc (7 jobs on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -53,20 +55,29 @@ named in each row.
      - medium
      - caval_bias gives ready once its current is established. caval_ctrl will hold the
        register cleared while rst_n or ready is low.
-     - ready is printed by the startup bench. In the CI run ready crosses 0.9 V at 1.13 us, 1.43 us and 0.97 us in the 1 us ramps (tt, ss_cold, ff_hot), after the supply has passed 0.9 V. In all six runs the bias gate voltage is at 93 % to 96 % of its final value when ready rises. The logic part is not
-       built yet and is not run.
+     - ready is printed by the startup bench, which starts from rest. In run C (CI of
+       commit 50d3cfc) ready crosses 0.9 V at 0.79 us, 0.83 us and 0.72 us in the 1 us
+       ramps (tt, ss_cold, ff_hot), after the supply has passed 1.3 V, with the bias
+       gate at 84 % to 89 % of its final value, and at 95 % to 96 % in the 1 ms ramps.
+       The logic part is not built yet and is not run.
    * - R6
      - With no body port the 1,024 string bodies float or go to a global net.
      - low
      - caval_string and caval_ladder have a vss port that takes every body. Every deck
        sets a nodeset on vsw.
-     - taps bench. In the CI run of commit 1180e90 26 of 30 samples at ss_cold needed gmin stepping. With the tree's wells on the window's ends (C2), all 90 taps runs of run A converged without it. Closed for the taps; see C2 for code 0.
+     - taps bench. In the CI run of commit 1180e90 26 of 30 samples at ss_cold needed
+       gmin stepping. With the tree's wells on the window's ends (C2), all 90 taps runs
+       of run A and of run C converged without it. Closed for the taps; see C2 for
+       code 0.
    * - R7
      - About 100 core-minutes of simulation miss the 30-minute aim on two cores.
      - medium
      - None to the design. Benches save only what they measure and the number of runs
        is what the rows need.
-     - CPU time of each bench in the CI run, listed in the README. The CI check of commit 1180e90 took 61 minutes on 8 cores with 7 jobs and about 386 CPU-minutes. This version counts about 200 CPU-minutes unloaded (C1), about 100 minutes on two cores, which fits the 120-minute limit and misses the 30-minute aim. Open.
+     - CPU time of each bench in the CI run, listed in the README. The CI check of
+       commit 1180e90 took 61 minutes on 8 cores with 7 jobs and about 386
+       CPU-minutes. Run C took 78 minutes on 8 cores with 7 jobs and about 455
+       CPU-minutes (C1), which would be 190 to 230 minutes on two cores. Open.
    * - S1
      - 100 kOhm with 200 pF puts the rail corner at 8 kHz, not 20 Hz, so the tree path
        improves only to about -43 dB. A larger resistor cannot carry the switching
@@ -103,17 +114,20 @@ named in each row.
        cores. On two cores it would take about 190 minutes, over the 120-minute limit,
        before the drawn string, the model, the logic and its flow are added.
      - high
-     - Every whole-DAC run spends about 40 s expanding the kit's 4,100 MOSFET
-       subcircuits, which no setting changes, so the cuts go into what follows. The
-       operating points converge directly at every corner (C2), and the benches'
-       time steps, tolerances and frequency grids were cut where each figure moved by
-       under 1 %.
-     - Run A (signoff run of commit 55a928d in a fresh clone, 5 jobs, on a machine
-       loaded by other simulations): 486 CPU-minutes for signoff/caval.toml,
-       taps 169.9 for 90 runs and codes 160.6 for 15 (up to 17 minutes a run at
-       ss_cold), two to three times the unloaded seconds. Counted from single unloaded runs, both configurations
-       come to about 200 CPU-minutes against 150, and a codes run at ss_cold passes 10
-       minutes. Open, with the count in the README.
+     - Every whole-DAC run spends 40 s to 60 s building the kit's models for its
+       4,100 MOSFETs and 3,100 resistors, which no setting changes, so the cuts go
+       into what follows. The operating points converge directly at the three
+       corners but one (C2), and the benches' time steps, tolerances and frequency
+       grids were cut where each figure moved by under 1 %.
+     - Run C (CI of commit 50d3cfc in a fresh clone, 7 jobs on 8 cores, nothing else
+       running): about 455 CPU-minutes for both configurations and the two faults,
+       taps 144.9 for 90 runs and codes 147.8 for 15 (12.3 to 14.8 minutes a run at
+       ss_cold); ten runs passed 10 minutes (codes at ss_cold, rewrite, two noise
+       runs). A profile of the taps deck shows that model building grows faster
+       than the number of instances with their own model card, and that the
+       netlist's form does not move it (CPU time of the benches, Model building).
+       Three attempts are recorded there and in the README: bench cuts, netlist
+       form, operating points without gmin stepping. Open on signoff/pending.
    * - C2
      - At ss_cold the path from tap 512 to the tree output was 2.85 MOhm (130 kOhm at
        code 0, 1.54 MOhm at code 1023), because both switches of every gate saw up to
@@ -138,7 +152,9 @@ named in each row.
        corners on the circuits of this change (schematic with the extracted string),
        converged without gmin stepping in settle, rewrite, function, startup, and in
        codes and loop at ss_cold. At the crossing ss, -40 C, 1.62 V, res and cap low,
-       the loop bench's operating points at code 0 still need it (Crossings).
+       the loop bench's operating points at code 0 still need it (Crossings). In run C
+       every operating point converged directly except code 0 of the codes sweep at
+       ss_cold in mismatch sample 1, which needed dynamic gmin stepping. Open.
    * - C3
      - tap[0] fell by about 0.9 mV at ss_cold and by 2.3 mV at the crossing ss, -40 C,
        res low (ladder and string alone), because a string unit has 24 % of its
@@ -167,7 +183,8 @@ named in each row.
        (buffer), -103.5 dB (bias), -148.6 dB (code pin). With the 9.6 MOhm filter (note
        "Supply rejection by path", single runs, schematic with the extracted string):
        psrr 70.4, 69.5 and 70.8 dB at tt, ss_cold and ff_hot, with every other row of
-       the DAC met at the three corners. Met at 66 dB; see the README for the CI run.
+       the DAC met at the three corners. Run C: 70.4, 69.5 and 70.8 dB, and every other
+       row met. The stretch row is met.
    * - C5
      - make sim ran 30 taps samples and 5 codes samples, 15 minutes on 8 cores, for a
        first look.

@@ -18,34 +18,33 @@ vdd 1.8 V --> caval_rail --> vsw (code buffers)
 
 ## Results
 
-The circuits changed in this version: the tree's wells moved onto the window's ends with 3 um switches, the ladder is built from segments of the unit's length, and caval_string is drawn and simulated from its extracted layout (capacitance only) in every bench. No whole sign-off of this version has finished yet. The figures below come from the runs named in the last column, all on the schematic with the extracted string unless the row says otherwise, and every run used the circuits of commit 1b64aee or later, which do not differ in any device.
+This version moved the tree's wells onto the window's ends with 3 um switches, builds the ladder from segments of the unit's length, lowers the rail filter's corner to 33 Hz (9.6 MOhm), and simulates caval_string from its extracted layout (capacitance only) in every bench. Every other block is simulated from its schematic.
 
-- Run A is `signoff run signoff/caval.toml` in a fresh clone of commit 55a928d (`bash .ci/run`, empty HOME, 5 jobs), on an 8-core machine shared with other simulations. Every row of it is complete at every corner and sample; its planted fault was running and the string's configuration had not run when this version was closed.
-- Run B is `signoff sim` of single benches on the same commit or on 42e92f2 (same circuits), at the corners given.
-- Run X is `make crossings` (Crossings), five crossings of the ranges, no mismatch.
-- Run S is `signoff sim signoff/caval_string.toml string` at each corner with 5 samples, on the drawn string alone.
+- Run C is the CI run: `bash .ci/run` in a fresh clone of commit 50d3cfc with an empty HOME, 7 jobs on an 8-core machine that ran nothing else. Both configurations ended `SIGNOFF OPEN`, and both planted faults were caught (the Miller capacitor fault failed the phase margin, the layout fault failed LVS).
+- Run X is `make crossings` (Crossings) on commit 13c3f94, which has the same circuits and benches, at five crossings of the ranges without mismatch.
+- Run S is `signoff sim signoff/caval_string.toml string` at each corner with 5 samples, on the drawn string alone, which has not changed since.
 
 | Row | Limit | Worst | Unit | Where | Run | Status |
 |---|---|---|---|---|---|---|
-| DNL, all 1,024 taps, with mismatch | at most 0.5 | 0.0302 | LSB | ss_cold sample 12 | A, 30 samples at each corner | met, extracted string |
-| Smallest step between adjacent taps, with mismatch | at least 0 | 0.9698 | LSB | ss_cold sample 12 | A | met, extracted string |
-| INL (endpoint fit), all 1,024 taps, with mismatch | at most 1 | 0.487 | LSB | ff_hot sample 30 | A | met, extracted string |
-| DNL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.00031 | LSB | ss_cold sample 2 | A, 5 samples a corner | met, extracted string |
-| INL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.0125 | LSB | ss_cold sample 2 | A | met, extracted string |
-| Rejection of the 1.8 V rail, 1 Hz to 10 MHz, mid-code | at least 54 | 62.15 | dB | tt (62.29 at ss_cold, 62.22 at ff_hot) | A | met |
-| Rejection, stretch | at least 66 | 62.15 | dB | tt | A | missed (stretch) |
-| Output noise, 1 Hz to 10 MHz, mid-code | at most 12 | 6.69 | uV | ff_hot (5.97 at tt) | A; ss_cold 5.30 in B | met; 5.20 to 6.72 uV at the crossings (X) |
-| Output noise, stretch | at most 8 | 6.69 | uV | ff_hot | A | met (stretch) |
-| Full-scale step settles within 0.5 LSB | at most 2 | 1.551 | ms | ss_cold (1.276 at tt, 1.013 at ff_hot) | A | met |
-| Buffer phase margin | at least 55 | 66.4 | deg | ff_hot (73.6 at tt) | A | met (72.5 at ss_cold); 61.6 to 85.1 deg at the crossings (X) |
-| Output at mid-code 4 ms after the supply ramp | 0.870 to 0.880 | 0.8741 | V | ss_cold, 1 us and 1 ms ramps | A | met at both ramps and every corner; 0.8741 to 0.8746 V at the crossings (X) |
-| Current from the 1.8 V rail at mid-code | at most 60 | 25.27 | uA | tt | A | met |
-| Output error at written codes, typical corner | at most 2.5 | 0.86 | mV | tt | A | met |
-| Output error at written codes, every corner | at most 2.5 | 1.03 | mV | ss_cold (0.91 at ff_hot) | A | met; 0.92 to 1.20 mV at the crossings (X) |
-| Settling after ten full-scale writes 10 us apart | at most 2 | 1.469 | ms | ss_cold (1.181 at tt, 0.913 at ff_hot) | A | met, with 185 mV to 250 mV of vsw droop (76 mV to 103 mV on the first circuit) |
+| DNL, all 1,024 taps, with mismatch | at most 0.5 | 0.0302 | LSB | ss_cold sample 12 | C, 30 samples at each corner | met, extracted string |
+| Smallest step between adjacent taps, with mismatch | at least 0 | 0.9698 | LSB | ss_cold sample 12 | C | met, extracted string |
+| INL (endpoint fit), all 1,024 taps, with mismatch | at most 1 | 0.487 | LSB | ff_hot sample 30 (0.375 at tt, 0.378 at ss_cold) | C | met, extracted string |
+| DNL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.00068 | LSB | ss_cold sample 5 | C, 5 samples at each corner | met, extracted string |
+| INL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.0124 | LSB | ss_cold sample 2 | C | met, extracted string |
+| Rejection of the 1.8 V rail, 1 Hz to 10 MHz, mid-code | at least 54 | 69.5 | dB | ss_cold (70.4 at tt, 70.8 at ff_hot) | C | met; 69.5 to 70.8 dB at the crossings (X) |
+| Rejection, stretch | at least 66 | 69.5 | dB | ss_cold | C | met (stretch) |
+| Output noise, 1 Hz to 10 MHz, mid-code | at most 12 | 6.69 | uV | ff_hot (5.97 at tt, 5.29 at ss_cold) | C | met; 5.19 to 6.72 uV at the crossings (X) |
+| Output noise, stretch | at most 8 | 6.69 | uV | ff_hot | C | met (stretch) |
+| Full-scale step settles within 0.5 LSB | at most 2 | 1.546 | ms | ss_cold (1.270 at tt, 1.006 at ff_hot) | C | met |
+| Buffer phase margin | at least 55 | 66.4 | deg | ff_hot (73.6 at tt, 72.5 at ss_cold) | C | met; 61.6 to 85.1 deg at the crossings (X) |
+| Output at mid-code 4 ms after the supply ramp | 0.870 to 0.880 | 0.87404 | V | ss_cold, 1 us ramp | C | met at both ramps and every corner; 0.8741 to 0.8746 V at the crossings (X) |
+| Current from the 1.8 V rail at mid-code | at most 60 | 25.27 | uA | tt | C | met |
+| Output error at written codes, typical corner | at most 2.5 | 0.86 | mV | tt | C | met |
+| Output error at written codes, every corner | at most 2.5 | 1.03 | mV | ss_cold (0.91 at ff_hot) | C | met; 0.92 to 1.21 mV at the crossings (X) |
+| Settling after ten full-scale writes 10 us apart | at most 2 | 1.512 | ms | ss_cold (1.240 at tt, 0.982 at ff_hot) | C | met |
 | DNL of the drawn string alone, with mismatch | at most 0.5 | 0.0293 | LSB | ss_cold sample 4 | S | met, extracted; open in signoff (see below) |
 
-DRC of caval_string is clean in Magic and KLayout and LVS matches in netgen (`signoff run signoff/caval_string.toml`, 1,024 devices). Its row string_dnl stops in signoff before it simulates, because the string bench has no supply and the locked row gives no reason for a deck without vdd, so it stands on signoff/pending with the figures of run S. The model, the logic and its flow are not built yet, so their six rows are not measured and stand on the pending list.
+DRC of caval_string is clean in Magic and KLayout, LVS matches in netgen and the extraction ran in run C (`signoff run signoff/caval_string.toml`). Its row string_dnl stops in signoff before it simulates, because the string bench has no supply and the locked row gives no reason for a deck without vdd, so it stands on signoff/pending with the figures of run S. The model, the logic and its flow are not built yet, so their six rows are not measured and stand on the pending list.
 
 ## Using it
 
@@ -88,21 +87,21 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 
 | Bench | Circuit | Analysis | Figures | Runs | CPU time |
 |---|---|---|---|---|---|
-| taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | 169.9 min in run A (113 s a run, longest 2.6 min); about 70 min unloaded |
-| codes | caval_dac | one dc sweep over 32 codes, taps and output of the same points, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | 160.6 min in run A: 8.1 to 9.3 min a run at tt, 14.2 to 17.0 at ss_cold, 7.5 to 7.9 at ff_hot; about 50 min unloaded |
-| psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | 6.5 min in run A |
-| noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 10 points a decade | vn_uv, density_1hz_nv | 3 corners | 28.6 min in run A (longest run 10.1 min); about 13 min unloaded |
-| settle | caval_dac | tran, all bits from 1023 to 0 and back | settle_ms | 3 corners | 15.7 min in run A; about 8 min unloaded |
-| loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | 19.8 min in run A; about 6 min unloaded |
-| startup | caval_dac, vref present from t = 0, code 512 | tran from rest, vdd ramp of 1 us and of 1 ms, output 4 ms after the ramp | vout_v, ready_us | 2 ramps at each of 3 corners | 27.2 min in run A; about 11 min unloaded |
-| current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | 2.1 min in run A |
-| function | caval_dac | tran, codes 1023, 0 and 512 written with 1 ns edges through 1 kOhm, read 2.4 ms after each write | error_mv | 3 corners | 13.6 min in run A; about 4 min unloaded |
-| rewrite | caval_dac | tran, ten full-scale writes 10 us apart from code 1023, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 42.0 min in run A (longest run 14.7 min); about 28 min unloaded (540 to 570 s a run) |
-| string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | about 3 min with DRC, LVS and extraction (2 to 5 s a run) |
+| taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | 144.9 min (97 s a run on average, longest 2.4 min) |
+| codes | caval_dac | one dc sweep over 32 codes, taps and output of the same points, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | 147.8 min: 8.2 to 9.2 min a run at tt, 12.3 to 14.8 at ss_cold, 7.0 to 7.4 at ff_hot |
+| psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | 6.3 min |
+| noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 10 points a decade | vn_uv, density_1hz_nv | 3 corners | 30.9 min (9.6 to 10.7 min a run) |
+| settle | caval_dac | tran, all bits from 1023 to 0 and back | settle_ms | 3 corners | 13.4 min |
+| loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | 15.7 min |
+| startup | caval_dac, vref present from t = 0, code 512 | tran from rest, vdd ramp of 1 us and of 1 ms, output 4 ms after the ramp | vout_v, ready_us | 2 ramps at each of 3 corners | 23.2 min |
+| current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | 1.7 min |
+| function | caval_dac | tran, codes 1023, 0 and 512 written with 1 ns edges through 1 kOhm, read 2.4 ms after each write | error_mv | 3 corners | 9.1 min |
+| rewrite | caval_dac | tran, ten full-scale writes 10 us apart from code 1023, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 43.9 min (13.6 to 15.9 min a run) |
+| string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | not simulated in run C (see Results); DRC, LVS, extraction and the layout fault took about 1.7 min |
 
-The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders. Run A measured every bench of signoff/caval.toml on a machine that other simulations loaded to about nine runs at once, so its runs took two to three times as long as alone (a taps run takes 47 s to 53 s alone, a codes run at tt about 160 s): 486 CPU-minutes in all, with codes at ss_cold up to 17 minutes a run and rewrite up to 14.7. The unloaded figures are the seconds of single runs at tt, from the measurements of the bench changes (CPU time of the benches), times the number of runs. Every whole-DAC run first spends about 40 s unloaded expanding the kit's 4,100 MOSFET subcircuits, which no setting changes.
+The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders of run C. signoff/caval.toml took 436.8 CPU-minutes in its benches and 15.7 in its planted fault, which reruns the loop bench at three corners, and signoff/caval_string.toml about 1.7, so the whole sign-off came to about 455 CPU-minutes. Run C took 78 minutes on 8 cores with 7 jobs, and its user time was 442 minutes. Ten runs passed 10 minutes: the five codes runs at ss_cold, the three rewrite runs and two noise runs.
 
-The count does not close. Unloaded, the two configurations come to about 200 CPU-minutes, against the 150 CPU-minutes that this version aims at: taps about 70, codes about 50, rewrite about 28, the other benches about 45, the string's configuration about 3, and the planted faults about 7 (the Miller capacitor fault reruns the loop bench at three corners, the layout fault reruns LVS). On two cores that is about 100 minutes of simulation, which still fits CI's 120 minutes. The codes bench at ss_cold passes 10 minutes a run, because its operating point at code 0 still needs gmin stepping there, and a rewrite run comes within a minute of it. A whole-DAC run holds about 2.7 GB, which is why `make test` runs 7 jobs (SIGNOFF_JOBS).
+The count does not close, against 150 CPU-minutes and no run over 10 minutes. With 7 jobs on 8 cores a run takes about 20 % longer than alone (a taps run 79 s alone at tt against 97 s in run C), so on two cores the sign-off would need about 190 to 230 minutes, over CI's 120. Every whole-DAC run spends 40 s to 60 s building the kit's instance models before it solves anything, which grows faster than the number of MOSFETs and resistors (CPU time of the benches, Model building), and taps and codes are 67 % of the total. A whole-DAC run holds about 2.7 GB, which is why `make test` runs 7 jobs (SIGNOFF_JOBS).
 
 ## Layout
 
