@@ -60,9 +60,8 @@ cwout out 0 100f
 cpin out 0 20p
 rpin out 0 1g
 
-* the nodesets of the psrr bench, on this deck's node names
-.nodeset v(vsw)={vdd} v(ibias)=0.58 v(xbias.diode)=0.82 v(xbias.gate)={vdd-0.745}
-.nodeset v(xota.first)={vdd-0.855} v(xota.mirror)={vdd-0.86} v(xota.tail)=0.4
+* start the buffer and the filter at mid-window, as caval_dac does
+.nodeset v(tap)=0.875 v(buffer)=0.875 v(out)=0.875
 
 .save v(out) v(ready) v(ibias) v(vsw)
 
