@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 BENCHES := taps codes psrr noise settle loop startup current function rewrite
 SIGNOFF_JOBS ?= 7
 
-.PHONY: all netlists layout layout-plot sim test diagnostics crossings clean
+.PHONY: all netlists layout layout-plot plots sim test diagnostics crossings clean
 
 all: netlists layout
 
@@ -45,6 +45,11 @@ build/layout/caval_string.gds: layout/caval_string.tcl
 # plot of the drawn string, committed
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/caval_string.gds doc/img/caval_string.png
+
+# datasheet curves from a signoff run folder, committed
+RUN ?= build/signoff/caval
+plots:
+	python3 doc/plots.py $(RUN)
 
 # quick look: benches at the typical corner without mismatch, then the table
 sim: netlists

@@ -43,5 +43,8 @@ echo "vn_uv = $&vn"
 setplot noise1
 let density = onoise_spectrum[0] * 1e9
 echo "density_1hz_nv = $&density"
+
+* output density for the datasheet
+wrdata noise.txt onoise_spectrum
 .endc
 .end

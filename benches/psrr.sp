@@ -40,5 +40,8 @@ let gain = db(v(out))
 let worst = vecmax(gain)
 let psrr = -worst
 echo "psrr_db = $&psrr"
+
+* gain against frequency for the datasheet
+wrdata psrr.txt gain
 .endc
 .end

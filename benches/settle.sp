@@ -51,6 +51,9 @@ echo "settle: $&points time points"
 * solver's points, so the time resolves to 1 us whatever the step.
 linearize v(out)
 
+* step on the 1 us grid for the datasheet
+wrdata settle.txt v(out)
+
 * final values 2.5 ms after each edge, band of 0.5 LSB
 let band = 122.07e-6
 meas tran bottom find v(out) at=2.549m
