@@ -7,14 +7,16 @@ NETLISTS := $(LEAVES:%=build/%.spice) $(LEVELS:%=build/%.spice)
 XSCHEM := HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
   --tcl 'set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+FLOW_SOURCES := flow/run.sh flow/config.mk flow/caval_ctrl.sdc flow/post_cts.tcl rtl/caval_ctrl.sv
 
 
 BENCHES := taps codes psrr noise settle loop startup current function rewrite
 SIGNOFF_JOBS ?= 7
 
-.PHONY: all netlists layout layout-plot sim test diagnostics crossings clean
+.PHONY: all netlists layout flow layout-plot sim test diagnostics smoke crossings clean
 
-all: netlists layout
+all: netlists layout flow
 
 netlists: $(NETLISTS)
 
@@ -42,6 +44,16 @@ build/layout/caval_string.gds: layout/caval_string.tcl
 	@sed -n '/^jump/p' build/layout/magic.log
 	@test -s $@ || { tail -5 build/layout/magic.log; echo "layout: magic wrote no GDS"; exit 1; }
 
+# caval_ctrl through the stock OpenROAD flow, then its routed netlist as SPICE with wire loads
+flow: build/caval_ctrl.spice
+
+build/flow/caval_ctrl.v: $(FLOW_SOURCES)
+	flow/run.sh
+
+build/caval_ctrl.spice: flow/netlist_to_spice.py build/flow/caval_ctrl.v
+	python3 flow/netlist_to_spice.py build/flow/caval_ctrl.v build/flow/caval_ctrl.def build/flow/caval_ctrl.spef \
+	  $(KIT_SPICE) $@
+
 # plot of the drawn string, committed
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/caval_string.gds doc/img/caval_string.png
@@ -56,6 +68,10 @@ diagnostics: netlists
 	signoff sim benches/diagnostics/diagnostics.toml rail --corner tt -j $(SIGNOFF_JOBS) --out build/signoff/diagnostics
 	signoff sim benches/diagnostics/diagnostics.toml path --corner tt,ss_cold,ff_hot -j $(SIGNOFF_JOBS) --out build/signoff/path
 
+# outside CI: the caval top at tt, where the routed logic writes two codes into caval_dac
+smoke: netlists layout flow
+	signoff sim benches/diagnostics/smoke.toml smoke --corner tt --out build/signoff/smoke
+
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high,ss_cold_high,ss_hot_low
 crossings: netlists layout
@@ -66,7 +82,7 @@ crossings: netlists layout
 	cat build/signoff/crossings/spec/table.md build/signoff/crossings-startup/spec/table.md
 
 # what CI runs: the unit tests, both sign-offs whole, then the open items
-test: netlists layout
+test: netlists layout flow
 	python3 -m pytest -q
 	status=0; signoff run signoff/caval.toml -j $(SIGNOFF_JOBS) || status=$$?; \
 	  signoff run signoff/caval_string.toml -j $(SIGNOFF_JOBS) || status=$$?; \

@@ -1,0 +1,23 @@
+module caval_ctrl (clk,
+    ready_sync,
+    rst_n,
+    we,
+    code,
+    data);
+ input clk;
+ output ready_sync;
+ input rst_n;
+ input we;
+ output [9:0] code;
+ input [9:0] data;
+
+ wire net1;
+
+ sky130_fd_sc_hd__buf_4 input1 (.A(data[0]),
+    .X(net1));
+ sky130_fd_sc_hd__dfrtp_1 \code[0]$_DFF_PN0_  (.D(net1),
+    .Q(code[0]),
+    .RESET_B(rst_n),
+    .CLK(clk));
+ sky130_fd_sc_hd__conb_1 tie (.HI(ready_sync));
+endmodule
