@@ -45,14 +45,14 @@ build/layout/caval_string.gds: layout/caval_string.tcl
 	@test -s $@ || { tail -5 build/layout/magic.log; echo "layout: magic wrote no GDS"; exit 1; }
 
 # caval_ctrl through the stock OpenROAD flow, then its routed netlist as SPICE with wire loads
-flow: build/caval_ctrl.spice
+flow: build/caval_ctrl.spice build/caval_ctrl_ones.ic
 
 build/flow/caval_ctrl.v: $(FLOW_SOURCES)
 	flow/run.sh
 
-build/caval_ctrl.spice: flow/netlist_to_spice.py build/flow/caval_ctrl.v
+build/caval_ctrl.spice build/caval_ctrl_ones.ic &: flow/netlist_to_spice.py build/flow/caval_ctrl.v
 	python3 flow/netlist_to_spice.py build/flow/caval_ctrl.v build/flow/caval_ctrl.def build/flow/caval_ctrl.spef \
-	  $(KIT_SPICE) $@
+	  $(KIT_SPICE) build/caval_ctrl.spice --ones build/caval_ctrl_ones.ic
 
 # plot of the drawn string, committed
 layout-plot: layout

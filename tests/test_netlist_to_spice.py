@@ -88,3 +88,31 @@ def test_build_wrote_the_routed_netlist():
     loads = [line for line in text.splitlines() if line.startswith("cw")]
     print(f"caval_ctrl: {len(cells)} cells, {len(loads)} wire loads")
     assert cells and loads
+
+
+def test_flops_start_at_one(tmp_path):
+    ones = tmp_path / "ones.ic"
+    paths = [CASES / "spice_tiny.v", CASES / "spice_tiny.def", CASES / "spice_tiny.spef", KIT,
+             tmp_path / "caval_ctrl.spice"]
+    done = subprocess.run([sys.executable, "flow/netlist_to_spice.py", *map(str, paths), "--ones", str(ones),
+                           "--prefix", "xtop.xlogic"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert body(ones.read_text()) == [
+        ".ic v(xtop.xlogic.xcode_0___DFF_PN0_.a_761_289)={1 * vdd}",
+        ".ic v(xtop.xlogic.xcode_0___DFF_PN0_.a_543_47)={0 * vdd}",
+        ".ic v(xtop.xlogic.xcode_0___DFF_PN0_.a_1108_47)={1 * vdd}",
+        ".ic v(xtop.xlogic.xcode_0___DFF_PN0_.a_1283_21)={0 * vdd}",
+        ".ic v(xtop.xlogic.code0)={vdd}",
+    ]
+
+
+def test_unknown_flop_fails(tmp_path):
+    netlist = tmp_path / "wide.v"
+    netlist.write_text((CASES / "spice_tiny.v").read_text().replace("dfrtp_1", "dfrtp_4"))
+    definition = tmp_path / "wide.def"
+    definition.write_text((CASES / "spice_tiny.def").read_text().replace("dfrtp_1", "dfrtp_4"))
+    paths = [netlist, definition, CASES / "spice_tiny.spef", KIT, tmp_path / "caval_ctrl.spice"]
+    done = subprocess.run([sys.executable, "flow/netlist_to_spice.py", *map(str, paths), "--ones",
+                           str(tmp_path / "ones.ic")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "storage nodes are not known" in done.stderr
