@@ -48,14 +48,17 @@ DRC of caval_string is clean in Magic and KLayout, LVS matches in netgen and the
 
 ## Using it
 
-You need the tools of the `chip` machine image: ngspice, xschem, Magic, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Python 3 with numpy, scipy, pytest and matplotlib is installed by the CI script.
+You need the tools of the `chip` machine image: ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Python 3 with numpy, scipy, pytest and matplotlib is installed by the CI script.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every netlist from xschem and draws caval_string in Magic into build/ |
+| `make` | Builds every netlist from xschem, draws caval_string in Magic, and runs caval_ctrl through the OpenROAD flow into build/ |
+| `make flow` | The OpenROAD flow alone, and the routed netlist as SPICE |
 | `make sim` | The quick look: every bench of the DAC once at tt without mismatch, then their table |
 | `make test` | What CI runs: the unit tests, then `signoff run` whole on signoff/caval.toml and on signoff/caval_string.toml, then the open items of signoff/pending |
 | `make layout-plot` | Redraws doc/img/caval_string.png from the GDS with KLayout |
+| `make plots RUN=build/signoff/caval` | Redraws the datasheet's curves under doc/img/ from the run folder of a `signoff run` or `signoff sim` |
+| `make smoke` | Runs outside CI: one operating point and two writes of caval at tt, to check that the top simulates |
 | `make diagnostics` | Runs outside CI: the rail coupling at tt, and the tree path from the selected tap to the tree output at codes 0, 512 and 1023 at the three corners |
 | `make crossings` | Runs outside CI: each block's shortest bench at five crossings of the specification's ranges, recorded in Crossings |
 
@@ -79,7 +82,10 @@ Leaf cells are xschem schematics under xschem/, each size with its reason beside
 | caval_filter | xschem leaf | in, out, vss | Rf 770 kOhm res_high_po, Cf 200 pF cap_mim_m3_1 |
 | caval_dac | SPICE top | vdd, vss, vref, code0..code9, ready, out | rail, code buffers, core, bias, OTA, filter |
 
-The logic (caval_ctrl) and the caval top are not built yet. When they are, caval_ctrl will hold its code register cleared while rst_n is low or while ready, passed through a two-flop synchroniser, is low. caval will bring the synchronised ready out as a port, and writes are accepted only while it is high.
+| caval_ctrl | SystemVerilog, routed | clk, rst_n, ready, we, data[9:0], code[9:0], ready_sync | code register loaded on clk while we is high, cleared while ready_sync is low; ready through a two-flop synchroniser cleared while rst_n or ready is low |
+| caval | SPICE top | vdd, vss, vref, clk, rst_n, we, data0..data9, ready_sync, out | caval_ctrl as routed, and caval_dac |
+
+caval_ctrl (rtl/caval_ctrl.sv) goes through the stock OpenROAD flow on sky130hd as part of the build (`make flow`, flow/run.sh), with a 25 ns clock, the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate. The routed netlist has 54 cells with devices (12 dfrtp_1 flops, 10 enable muxes, a clock tree of three clkbuf_8, and port and hold buffers) on a 60 um x 60 um die. flow/netlist_to_spice.py writes it as build/caval_ctrl.spice with each routed net's extracted capacitance as its wire load, and the benches simulate the kit's cells from their own layouts, extracted by signoff (`parasitics = "c"`), because the kit's cell SPICE has no junction areas. spice/caval.spice joins it to caval_dac.
 
 ## Benches
 

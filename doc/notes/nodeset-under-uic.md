@@ -6,4 +6,4 @@ Cause: under `uic`, ngspice takes every `.nodeset` as the node's start value. Th
 
 Fix: benches/include/rest.sp sets a `.ic` of zero on every node that holds a start value, and the startup bench includes it before the flops' start values. A unit test follows each start value through the ports to its net in the caval benches and checks that rest.sp clears it and nothing else.
 
-Effect at tt with the 1 us ramp (build/signoff/top-startup3, schematic): ready rises at 1.13 us, after the ramp has ended, where the earlier runs gave 0.79 us. The output 4 ms after the ramp is 0.87432 V, as before, and the highest output before the accepted write is well below tap[0], because the output climbs from zero through the filter.
+Effect (schematic, single runs with the accepted write 1.5 ms after the ramp): with the 1 us ramp, ready now rises at 1.13 us at tt (build/signoff/top-startup3) and 1.43 us at ss_cold (top-startup4), after the ramp has ended, where the earlier runs gave 0.79 us and 0.83 us. The output 4 ms after the ramp is 0.8743 V at tt and 0.8741 V at ss_cold, as before. The highest output before the accepted write is 4.3 LSB below tap[0] at ss_cold with the 1 us ramp and 1.5 LSB below it at ff_hot with the 1 ms ramp (top-startup4f), where the output is still settling toward code 0 from below.

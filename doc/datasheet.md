@@ -1,0 +1,53 @@
+# Caval datasheet
+
+Caval is a 10-bit voltage DAC on SKY130 for the reference pin of a SiPM bias regulator. Its output spans 0.750 V to 1.000 V in steps of 244.14 uV and drives the pin (20 pF in parallel with 1 GOhm) through a passive RC post-filter, which removes the buffer's and the string's wideband noise and the supply ripple that the buffer passes. The regulator multiplies the reference by 30 to 50, so one LSB moves the SiPM overvoltage by 7.3 mV to 12.2 mV. Caval runs from the 1.8 V rail that it shares with the front-end's readout logic, takes a 1.2 V reference from the board, and is written by the front-end's logic on its 40 MHz clock.
+
+## Block diagram
+
+```
+vref 1.2 V -- ladder top -- tap[1024] 1.000 V
+                             |  string, 1,024 res_high_po units
+                           tap[0]    0.750 V -- ladder bottom -- vss
+
+tap[1023:0] --> tree 1024:1 --> OTA (unity gain) --> Rf 770k --+--> out --> regulator pin
+                  ^ s[9:0], sb[9:0]     ^ ibias                Cf 200p
+clk, we, data --> caval_ctrl --> code buffers    bias --> ready  |
+rst_n        ready_sync <--      ^ vsw                          vss
+vdd 1.8 V --> caval_rail --> vsw (code buffers)
+```
+
+caval_ctrl holds the code in a ten-bit register. The code buffers drive a binary tree of transmission gates that picks one tap of the string, and a two-stage Miller OTA buffers the tap at unity gain. The post-filter's corner lies near 1 kHz, as low as the 2 ms settling time allows. The code buffers run from vsw, a branch of the rail filtered to a corner of 33 Hz, so that the tree's gates do not couple the logic's ripple into the string.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 1.62 V to 1.98 V | analog and logic supply, shared with the readout logic |
+| vss | ground | 0 V | |
+| vref | input | 1.2 V | reference for the window ladder, about 1 uA |
+| clk | input | CMOS, vdd | front-end clock, 25 ns period; it needs to run only around writes |
+| rst_n | input | CMOS, vdd | asynchronous reset, active low; clears the code and ready_sync |
+| we | input | CMOS, vdd | write enable, sampled on the rising edge of clk |
+| data0 to data9 | input | CMOS, vdd | code, data0 the least significant bit, sampled with we |
+| ready_sync | output | CMOS, vdd | high once the bias is up and synchronised to clk; writes are accepted only while it is high |
+| out | output | 0.750 V to 1.000 V | reference for the regulator's pin, 20 pF in parallel with 1 GOhm |
+
+## Register interface
+
+| Register | Bits | Reset | Access | Function |
+|---|---|---|---|---|
+| code | 10 | 0 | write only, by we and data on the rising edge of clk | output V(tap[0]) + code x LSB |
+
+The code is written on a rising edge of clk while we is high and ready_sync is high. The front-end launches we and data on the same clock; they must arrive within 5 ns of the rising edge that launches them (the flow's input delay), so they are stable for the following edge. The register is cleared asynchronously while ready_sync is low, and ready_sync is cleared asynchronously while rst_n is low or while the bias's ready is low. After ready rises, ready_sync rises on the second rising edge of clk, and a write on either of those two edges is ignored.
+
+The clock can stop between writes. A burst of two periods is enough for a write once ready_sync is high, and the first burst after power-up or reset needs three (two to raise ready_sync, one to write). The output settles within 0.5 LSB 2 ms after a full-scale write at every corner.
+
+## Operating conditions
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 80 | C |
+| Reference vref | | 1.200 | | V |
+| Load at out | | 20 pF in parallel with 1 GOhm | | |
+| Clock period | 25 | | | ns |
