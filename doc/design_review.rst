@@ -46,20 +46,28 @@ named in each row. Run A is `signoff run signoff/caval.toml` in a fresh clone of
    * - R4
      - A free-running 40 MHz clock makes each function run last hours.
      - high
-     - The clock will run only in a burst around each write.
-     - Not run yet. The logic is not built, so the function bench drives the code bits
-       directly with 1 ns edges through 1 kOhm.
+     - The clock runs only in bursts of two 25 ns periods around each write and is held
+       low while the output settles.
+     - function bench on caval, through the routed caval_ctrl. Single runs on commit
+       9ca72f2 (schematic, kit cells extracted): 0.86 mV at tt and 1.03 mV at ss_cold
+       against 2.5 mV, in 487 s and 387 s a run.
    * - R5
      - The register can wake at any code, up to 1023, which raises the SiPM bias by
        up to 12.5 V until the host writes.
      - medium
-     - caval_bias gives ready once its current is established. caval_ctrl will hold the
-       register cleared while rst_n or ready is low.
-     - ready is printed by the startup bench, which starts from rest. In run C (CI of
-       commit 50d3cfc) ready crosses 0.9 V at 0.79 us, 0.83 us and 0.72 us in the 1 us
-       ramps (tt, ss_cold, ff_hot), after the supply has passed 1.3 V, with the bias
-       gate at 84 % to 89 % of its final value, and at 95 % to 96 % in the 1 ms ramps.
-       The logic part is not built yet and is not run.
+     - caval_bias gives ready once its current is established. caval_ctrl holds the
+       register cleared while its synchronised ready is low, and the synchroniser
+       cleared while rst_n or ready is low.
+     - The startup bench runs caval from rest with every flop of caval_ctrl set to one
+       at t = 0, ignores a write of 512 on the two edges that raise ready_sync, and
+       prints the highest output before the accepted write (row power_on, at most
+       tap[0] + 0.5 LSB, both ramps, every corner). Single runs on commit 9ca72f2
+       (schematic): -4.3 LSB at ss_cold with the 1 us ramp and -1.5 LSB at ff_hot with
+       the 1 ms ramp. The logic bench runs the same sequence in Icarus, on the RTL and
+       on the routed netlist. Runs before that commit had started the startup bench
+       with the cells' start values in place (Start values in runs from rest), so
+       their ready times of 0.72 us to 0.83 us do not stand; from rest ready rises at
+       1.13 us at tt and 1.43 us at ss_cold in the 1 us ramp.
    * - R6
      - With no body port the 1,024 string bodies float or go to a global net.
      - low
@@ -103,12 +111,13 @@ named in each row. Run A is `signoff run signoff/caval.toml` in a fresh clone of
      - Writes while ready is still low after power-up are lost, caval has no ready
        output, and ready can rise at the clock edge that loads a code.
      - medium
-     - caval_ctrl will release its clear through a two-flop synchroniser, and caval
-       will bring the synchronised ready out as a port. Writes are accepted only
-       while it is high.
-     - Not built yet. The rule is part of the logic's description in the README and
-       the case is on the pending list.
-
+     - caval_ctrl releases its clear through a two-flop synchroniser, and caval brings
+       the synchronised ready out as ready_sync. Writes are accepted only while it is
+       high.
+     - logic bench (Icarus, self-checking against a reference model, on the RTL and the
+       routed netlist): 0 failures in 2,399 checks, with 59 writes on the edge at which
+       ready_sync rises, all ignored. The startup bench writes 512 on both edges of the
+       burst that raises ready_sync, and the register stays at code 0.
    * - C1
      - The CI check of commit 1180e90 used about 386 CPU-minutes and 61 minutes on 8
        cores. On two cores it would take about 190 minutes, over the 120-minute limit,
@@ -232,9 +241,15 @@ named in each row. Run A is `signoff run signoff/caval.toml` in a fresh clone of
      - The logic would run in the caval top without junction areas or wire loads, and not
        as routed.
      - medium
-     - The flow's routed netlist, with the kit cells extracted and the routed wire loads,
-       will go into the caval top.
-     - Not built yet: the logic and its flow are on the pending list.
+     - The flow runs in the build, flow/netlist_to_spice.py writes its routed netlist
+       with each net's extracted capacitance (132 fF in all) as its wire load, and the
+       54 kit cells are simulated from their own layouts, extracted with junction areas
+       (`parasitics = "c"`). A unit test holds the configuration's list of kit cells
+       equal to the netlist's.
+     - function and startup benches on caval with the routed netlist. Single runs on
+       commit 9ca72f2 (schematic analog blocks, extracted kit cells): the function rows
+       meet 2.5 mV at tt and ss_cold, and the startup and power_on rows hold at the runs
+       named under R5.
    * - T1
      - In the first cut of the well change, the leaf level of caval_tree still passed vsw
        and vss to the cells' new well ports, so half the tree kept the old bodies and its

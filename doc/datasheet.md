@@ -51,3 +51,20 @@ The clock can stop between writes. A burst of two periods is enough for a write 
 | Reference vref | | 1.200 | | V |
 | Load at out | | 20 pF in parallel with 1 GOhm | | |
 | Clock period | 25 | | | ns |
+
+## Power-up
+
+The code register holds code 0, the lowest SiPM bias, from the moment the supply rises, whatever state its flops wake in. caval_bias raises ready once its current is established, and until then ready clears the synchroniser and, through ready_sync, the register. The output climbs from zero through the post-filter to V(tap[0]) within about 1.5 ms of the supply ramp (the rail filter and the post-filter set the pace), and it stays at or below V(tap[0]) until the first accepted write. rst_n is not needed at power-up, and it can clear the code at any time.
+
+A host should power up as follows:
+
+1. Ramp vdd with vref present (any ramp from 1 us to 1 ms is covered).
+2. Run the clock for two periods once the supply is up, and wait for ready_sync to rise.
+3. Write the code with a burst of two periods, we high for the second edge.
+4. Allow 2 ms for the output to settle before the regulator's output is used.
+
+![power-up: vdd and out at each corner, code 512 written 1.5 ms after the ramp](img/powerup.png)
+
+## Offset and gain error
+
+Offset and gain error are reported untrimmed. They come from the window ladder (V(tap[0]) and V(tap[1024]) move with the resistor corner and temperature), the buffer's offset, and the divider that Rf (770 kOhm) forms with the pin's 1 GOhm, which lowers the output by about 0.08 %. The system calibrates both through the regulator's current monitor below the SiPM's breakdown, which measures the whole chain, DAC and regulator together. After that calibration what the DAC adds to the SiPM's overvoltage is its INL, its noise and its drift between calibrations, which the error budget below gives.
