@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+# Model bench
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from caval_model import blocks, dac, linearity, runs  # noqa: E402
+from caval_model.runs import RunError  # noqa: E402
+
+# Tap 512 of the string block run, with the tree's leakage added by the model, must equal
+# tap 512 of the whole DAC within this, or the block run did not draw the same units.
+TAP_TOLERANCE = 1e-6
+BLOCKS = [
+    ("string", ["string.txt", "ladder.txt"]),
+    ("tree", ["tree.txt"]),
+    ("buffer", ["buffer.txt", "filter.txt"]),
+    ("noise", ["noise.txt"]),
+]
+WHOLE = ("dac", ["dac.txt"])
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def environment():
+    """Run folder, models, cells and temperature from signoff's environment."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError(f"{', '.join(missing)} not set; run this bench through signoff")
+    for name in names[1:3]:
+        if not Path(os.environ[name]).is_file():
+            raise RunError(f"{name} names {os.environ[name]}, which is missing")
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise RunError(f"SIGNOFF_TEMP '{os.environ['SIGNOFF_TEMP']}' is not a number") from None
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperature
+
+
+def simulate(folder, header, netlist):
+    """Block runs, then the whole DAC at the 32 codes, each timed."""
+    seconds = {}
+    for name, outputs in BLOCKS:
+        window = {}
+        if name != "string":
+            low, high = blocks.read_string(folder)[0][[0, -1]]
+            window = {"window_low": float(low), "window_high": float(high)}
+        seconds[name] = runs.simulate(name, folder, header, netlist, window, outputs)
+        progress(f"{name} block run took {seconds[name]:.1f} s")
+    name, outputs = WHOLE
+    seconds[name] = runs.simulate(name, folder, header, netlist, None, outputs)
+    progress(f"whole DAC at 32 codes took {seconds[name]:.1f} s")
+    return seconds
+
+
+def read_whole(folder):
+    """Tap, buffer, output, tap 512 and tap 1024 of the whole DAC at each of the 32 codes."""
+    table = runs.read_table(Path(folder) / "dac.txt", 6)
+    codes = table[:, 0]
+    if sorted(codes) != sorted(linearity.CODES) or len(codes) != len(linearity.CODES):
+        raise RunError(f"{Path(folder) / 'dac.txt'}: the codes are not the 32 of the codes bench")
+    return table[np.argsort(codes)]
+
+
+def figures(parameters, whole):
+    """The model against the whole DAC of the same corner and seed."""
+    model = dac.Model(parameters)
+    codes = linearity.CODES
+    tap, selected, buffered, output = model.stages(codes)
+    model_inl = linearity.worst(linearity.endpoint_inl(output, codes))
+    transistor_inl = linearity.worst(linearity.endpoint_inl(whole[:, 3], codes))
+
+    # tap 512 at code 512: block run alone, and with the tree's loading from the model
+    middle = list(codes).index(512)
+    loaded = model.taps(512)[512]
+    offset, gain = model.offset_and_gain()
+    first, last = whole[0, 3], whole[-1, 3]
+    results = {
+        "inl_agreement_lsb": abs(model_inl - transistor_inl),
+        "model_inl_lsb": model_inl,
+        "transistor_inl_lsb": transistor_inl,
+        "string_inl_lsb": linearity.worst(linearity.endpoint_inl(parameters.taps[codes], codes)),
+        "tap512_block_difference_uv": (whole[middle, 4] - parameters.taps[512]) * 1e6,
+        "tap512_difference_uv": (whole[middle, 4] - loaded) * 1e6,
+        "tap_difference_uv": np.abs(whole[:, 1] - tap).max() * 1e6,
+        "leakage_shift_uv": np.abs(tap - parameters.taps[codes]).max() * 1e6,
+        "offset_mv": offset * 1e3,
+        "gain_error_pct": gain * 100,
+        "transistor_offset_mv": (first - dac.LOW) * 1e3,
+        "transistor_gain_error_pct": ((last - first) / (linearity.TOP_CODE * dac.LSB) - 1) * 100,
+        "buffer_offset_mv": (buffered[middle] - selected[middle]) * 1e3,
+        "divider_pct": (output[middle] / buffered[middle] - 1) * 100,
+        "path_kohm": parameters.leakage("path")(tap[middle]) / 1e3,
+        "unit_sigma_pct": np.std(parameters.units[:-1] / parameters.units[:-1].mean(), ddof=1) * 100,
+        "noise_uv": model.noise() * 1e6,
+    }
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Build the model from block runs and compare it with the whole DAC.")
+    parser.add_argument("--from", dest="folder", help="rebuild from the files of an earlier run, simulating nothing")
+    parser.add_argument("--temperature", type=float, default=27.0, help="with --from, the run's temperature in C")
+    arguments = parser.parse_args()
+    try:
+        if arguments.folder:
+            folder, temperature = Path(arguments.folder), arguments.temperature
+        else:
+            folder, header, netlist, temperature = environment()
+            simulate(folder, header, netlist)
+        parameters = blocks.read(folder, temperature)
+        whole = read_whole(folder)
+        with np.errstate(all="raise"):
+            results = figures(parameters, whole)
+        if not np.isfinite(list(results.values())).all():
+            raise RunError(f"{folder}: a figure is not finite")
+    except (RunError, FloatingPointError, ValueError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+
+    # print figures, then hold tap 512
+    for name, value in results.items():
+        print(f"{name} = {value:.9g}")
+    if abs(results["tap512_difference_uv"]) > TAP_TOLERANCE * 1e6:
+        print(f"model: error: tap 512 of the string block run, loaded by the model's tree, is "
+              f"{results['tap512_difference_uv']:.3f} uV from the whole DAC's, over 1 uV", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+# Caval error and noise model

@@ -1,0 +1,239 @@
+# Model bench tests on written block runs
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from caval_model import blocks, dac, linearity, noise, tree  # noqa: E402
+
+LSB = 0.25 / 1024
+LOW = 0.75
+CURRENT = 1e-6
+REFERENCE = 1.2
+FILTER = 770e3
+CAPACITANCE = 217e-12
+WHITE = 20e-9
+FLICKER = 1.2e-6
+
+
+def bow(amplitude, codes):
+    return amplitude * 4 * codes * (1023 - codes) / 1023**2
+
+
+def write(path, rows):
+    path.write_text("".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows))
+
+
+def write_run(folder, amplitude=0.3, offset=1e-3, conductance=0.0, tap512_error=0.0):
+    """Block runs and a whole DAC that the model must reproduce exactly, leakage aside."""
+    folder.mkdir(parents=True, exist_ok=True)
+    taps = LOW + (np.arange(1025) + bow(amplitude, np.arange(1025))) * LSB
+    low, high = taps[0], taps[-1]
+    write(folder / "string.txt", zip(range(1025), taps))
+    write(folder / "ladder.txt", [(0, REFERENCE), (1, CURRENT)])
+
+    # tree: junction conductance to each well, per cell of four pairs
+    sweep = np.linspace(low, high, 65)
+    nwell = 4 * conductance * (high - sweep)
+    pwell = 4 * conductance * (sweep - low)
+    write(folder / "tree.txt", zip(sweep, pwell - nwell, nwell, pwell, 0 * sweep, 0 * sweep, 8e3 + 0 * sweep))
+    sweep = np.linspace(low, high, 17)
+
+    # buffer with a plain offset, post-filter, noise
+    divider = 1e9 / (1e9 + FILTER)
+    write(folder / "buffer.txt", zip(sweep, sweep + offset, (sweep + offset) * divider, 0 * sweep))
+    write(folder / "filter.txt", [(0, 1 + FILTER / 1e9), (1, 2 * np.pi * 100 * FILTER * CAPACITANCE)])
+    frequency = np.logspace(0, 7, 71)
+    density = np.sqrt(noise.amplifier(frequency, WHITE, FLICKER))
+    write(folder / "noise.txt", zip(frequency, density, frequency, density))
+
+    # whole DAC: the model's own taps, so only the leakage equations are under test
+    model = dac.Model(blocks.read(folder, 27.0))
+    rows = []
+    for code in linearity.CODES:
+        loaded = model.taps(code)
+        buffered = loaded[code] + offset
+        rows.append((code, loaded[code], buffered, buffered * divider, loaded[512] + tap512_error, loaded[1024]))
+    write(folder / "dac.txt", rows[::-1])
+    return folder
+
+
+def run(*arguments):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, "benches/model.py", *map(str, arguments)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    pairs = (line.split(" = ") for line in result.stdout.splitlines())
+    return {name: float(value) for name, value in pairs}
+
+
+def assert_fails(result, message):
+    assert result.returncode != 0
+    assert "error:" in result.stderr and message in result.stderr, result.stderr
+
+
+# check the figures
+
+@pytest.mark.parametrize("amplitude", [0.3, -0.45])
+def test_known_run(tmp_path, amplitude):
+    result = figures(run("--from", write_run(tmp_path / "run", amplitude)))
+    expected = abs(amplitude) * 4 * 511 * 512 / 1023**2
+    assert result["inl_agreement_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["model_inl_lsb"] == pytest.approx(expected, abs=1e-9)
+    assert result["transistor_inl_lsb"] == pytest.approx(expected, abs=1e-9)
+    assert result["string_inl_lsb"] == pytest.approx(expected, abs=1e-9)
+    assert result["tap512_difference_uv"] == pytest.approx(0, abs=1e-6)
+    assert result["buffer_offset_mv"] == pytest.approx(1.0, abs=1e-9)
+    divider = 1e9 / (1e9 + FILTER)
+    assert result["divider_pct"] == pytest.approx((divider - 1) * 100, abs=1e-9)
+    assert result["offset_mv"] == pytest.approx(((LOW + 1e-3) * divider - LOW) * 1e3, abs=1e-9)
+    assert result["transistor_offset_mv"] == pytest.approx(result["offset_mv"], abs=1e-9)
+    assert result["gain_error_pct"] == pytest.approx((divider - 1) * 100, abs=1e-9)
+    assert result["path_kohm"] == pytest.approx(8.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+def test_offset_sign(tmp_path, offset):
+    result = figures(run("--from", write_run(tmp_path / "run", offset=offset)))
+    assert result["buffer_offset_mv"] == pytest.approx(offset * 1e3, abs=1e-9)
+    assert np.sign(result["offset_mv"]) == np.sign(offset)
+
+
+def test_noise_figure(tmp_path):
+    result = figures(run("--from", write_run(tmp_path / "run")))
+    parameters = blocks.read(tmp_path / "run", 27.0)
+    model = dac.Model(parameters)
+    assert model.buffer_noise == pytest.approx((WHITE, FLICKER), rel=1e-6)
+    assert parameters.capacitance == pytest.approx(CAPACITANCE, rel=1e-9)
+    assert result["noise_uv"] == pytest.approx(model.noise() * 1e6, rel=1e-6)
+    assert 4 < result["noise_uv"] < 9
+
+
+def test_tap512_must_agree(tmp_path):
+    assert figures(run("--from", write_run(tmp_path / "near", tap512_error=0.9e-6)))["tap512_difference_uv"] == pytest.approx(0.9, abs=1e-6)
+    assert_fails(run("--from", write_run(tmp_path / "far", tap512_error=-1.2e-6)), "is -1.200 uV from the whole DAC's, over 1 uV")
+
+
+def test_leakage_against_a_nodal_solve(tmp_path):
+    # junctions of 1 pS to each well, as the simulator's gmin gives at the typical corner
+    conductance = 1e-12
+    parameters = blocks.read(write_run(tmp_path / "run", conductance=conductance), 27.0)
+    model = dac.Model(parameters)
+    units = parameters.units
+    bottom, top = parameters.ends
+    for code in (0, 512, 1023):
+        pairs = tree.junction_pairs(code).astype(float)
+        resistors = np.concatenate(([bottom], units, [top]))
+        matrix = np.zeros((1025, 1025))
+        source = np.zeros(1025)
+        for node in range(1025):
+            matrix[node, node] = 1 / resistors[node] + 1 / resistors[node + 1]
+            if node:
+                matrix[node, node - 1] = -1 / resistors[node]
+            if node < 1024:
+                matrix[node, node + 1] = -1 / resistors[node + 1]
+        source[1024] += REFERENCE / top
+        for tap in range(1024):
+            for well in (0, 1024):
+                matrix[tap, tap] += pairs[tap] * conductance
+                matrix[well, well] += pairs[tap] * conductance
+                matrix[tap, well] -= pairs[tap] * conductance
+                matrix[well, tap] -= pairs[tap] * conductance
+        exact = np.linalg.solve(matrix, source)
+        shift = model.taps(code) - model.levels
+        print(f"code {code}: shift at tap 512 {shift[512] * 1e6:.3f} uV, worst {np.abs(shift).max() * 1e6:.3f} uV")
+        assert np.abs(shift).max() > 20e-6
+        assert model.taps(code) == pytest.approx(exact, abs=0.1e-6)
+
+
+def test_leakage_scale_and_sign(tmp_path):
+    model = dac.Model(blocks.read(write_run(tmp_path / "once", conductance=1e-12), 27.0))
+    twice = dac.Model(blocks.read(write_run(tmp_path / "twice", conductance=2e-12), 27.0))
+    shift = model.taps(512) - model.levels
+    assert twice.taps(512) - twice.levels == pytest.approx(2 * shift, rel=1e-3, abs=1e-9)
+
+    # the n-well on tap 1024 loses current to the p-well on tap 0: the top falls, the bottom rises
+    assert shift[1024] < 0 < shift[0]
+
+
+# reject bad input
+
+@pytest.mark.parametrize("name", ["string.txt", "ladder.txt", "tree.txt", "buffer.txt", "filter.txt", "noise.txt", "dac.txt"])
+def test_missing_file(tmp_path, name):
+    folder = write_run(tmp_path / "run")
+    (folder / name).unlink()
+    assert_fails(run("--from", folder), f"cannot read {folder / name}")
+
+
+@pytest.mark.parametrize("name, case, message", [
+    ("string.txt", "empty.txt", "string.txt is empty"),
+    ("string.txt", "garbage.bin", "cannot read"),
+    ("string.txt", "model/string_short.txt", "string.txt: 3 rows, expected 1025"),
+    ("string.txt", "model/string_order.txt", "string.txt: row 2 is 2, expected 1"),
+    ("ladder.txt", "model/ladder_negative.txt", "ladder current -1e-06 A is not positive"),
+    ("tree.txt", "model/tree_fields.txt", "tree.txt:2: 6 fields, expected 7"),
+    ("tree.txt", "model/tree_nan.txt", "'nan' is not finite"),
+    ("buffer.txt", "model/buffer_text.txt", "'0.7x5' is not a number"),
+    ("buffer.txt", "model/buffer_short.txt", "buffer.txt: 2 rows, expected 17"),
+    ("filter.txt", "model/filter_flat.txt", "is no low-pass divider"),
+    ("noise.txt", "model/noise_short.txt", "expected 71 frequencies"),
+    ("dac.txt", "model/dac_codes.txt", "the codes are not the 32 of the codes bench"),
+    ("dac.txt", "model/dac_fields.txt", "dac.txt:1: 4 fields, expected 6"),
+])
+def test_garbled_file(tmp_path, name, case, message):
+    folder = write_run(tmp_path / "run")
+    shutil.copy(CASES / case, folder / name)
+    assert_fails(run("--from", folder), message)
+
+
+def test_sweep_must_span_the_window(tmp_path):
+    folder = write_run(tmp_path / "run")
+    rows = np.loadtxt(folder / "tree.txt")
+    rows[:, 0] += 1e-3
+    write(folder / "tree.txt", rows)
+    assert_fails(run("--from", folder), "the swept voltages do not run from tap 0")
+
+
+def test_needs_signoff_environment():
+    assert_fails(run(), "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP not set")
+
+
+# check the datasheet page
+
+def test_report_names_its_runs(tmp_path):
+    layout = ROOT / "build" / "layout"
+    if not (layout / "caval_string.jumps").exists():
+        pytest.fail(f"{layout} has no jump report; run make layout first")
+    from caval_model import report
+    for corner, temperature in (("tt", 27), ("ss_cold", -40), ("ff_hot", 80)):
+        folder = write_run(tmp_path / "runs" / "spec" / "model" / f"{corner}_sample_1")
+        (folder / "header.spice").write_text(f"* {corner}\n.temp {temperature}\n")
+        (folder / "command.log").write_text(run("--from", folder, "--temperature", temperature).stdout)
+    text = report.write([tmp_path / "runs"], layout, "Run T is this test.")
+    assert "Run T is this test." in text
+    assert "comes from the model" in text
+    for heading in ("## Model against the transistors", "## Linearity yield", "## Gradients and wiring of the drawn string",
+                    "## Offset, gain and the error at the SiPM"):
+        assert heading in text
+    assert text.count("_sample_1 |") == 12
+    assert "| tt | 0.068 | 100.00 | 0.013 |" in text
+
+
+def test_report_needs_every_corner(tmp_path):
+    from caval_model import report
+    from caval_model.runs import RunError
+    write_run(tmp_path / "runs" / "spec" / "model" / "tt_sample_1")
+    with pytest.raises(RunError, match="no model bench run at ss_cold, ff_hot"):
+        report.write([tmp_path / "runs"], ROOT / "build" / "layout", "")
