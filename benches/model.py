@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from caval_model import blocks, dac, linearity, runs  # noqa: E402
+from caval_model import blocks, dac, linearity, noise, runs, spread, tree  # noqa: E402
 from caval_model.runs import RunError  # noqa: E402
 
 # Tap 512 of the string block run, with the tree's leakage added by the model, must equal
@@ -80,6 +80,19 @@ def figures(parameters, whole):
     model_inl = linearity.worst(linearity.endpoint_inl(output, codes))
     transistor_inl = linearity.worst(linearity.endpoint_inl(whole[:, 3], codes))
 
+    # noise block run at the pin, from an ideal source, against the model of the same circuit
+    frequency, density = parameters.noise[:, 0], parameters.noise[:, 2]
+    source = noise.amplifier(frequency, *model.buffer_noise)
+    model_density = noise.pin_density(frequency, source, parameters.filter_resistance, parameters.capacitance,
+                                      parameters.temperature)
+
+    # Off switches draw what the off input's own junctions draw at its end of the window, and
+    # the rest is channel leakage, which the model leaves out.
+    low, high = parameters.window
+    signal = parameters.leakage("signal")
+    off_switch = max(np.abs(parameters.tree[:, 4] - signal(high) / tree.PAIRS_PER_CELL).max(),
+                     np.abs(parameters.tree[:, 5] - signal(low) / tree.PAIRS_PER_CELL).max())
+
     # tap 512 at code 512: block run alone, and with the tree's loading from the model
     middle = list(codes).index(512)
     loaded = model.taps(512)[512]
@@ -101,8 +114,11 @@ def figures(parameters, whole):
         "buffer_offset_mv": (buffered[middle] - selected[middle]) * 1e3,
         "divider_pct": (output[middle] / buffered[middle] - 1) * 100,
         "path_kohm": parameters.leakage("path")(tap[middle]) / 1e3,
-        "unit_sigma_pct": np.std(parameters.units[:-1] / parameters.units[:-1].mean(), ddof=1) * 100,
+        "off_switch_fa": off_switch * 1e15,
+        "unit_sigma_pct": spread.unit_spread(parameters.units) * 100,
         "noise_uv": model.noise() * 1e6,
+        "noise_run_uv": noise.rms(frequency, density**2) * 1e6,
+        "model_noise_run_uv": noise.rms(frequency, model_density) * 1e6,
     }
     return results
 
@@ -110,11 +126,13 @@ def figures(parameters, whole):
 def main():
     parser = argparse.ArgumentParser(description="Build the model from block runs and compare it with the whole DAC.")
     parser.add_argument("--from", dest="folder", help="rebuild from the files of an earlier run, simulating nothing")
-    parser.add_argument("--temperature", type=float, default=27.0, help="with --from, the run's temperature in C")
+    parser.add_argument("--temperature", type=float, help="with --from, the run's temperature in C, else its header's")
     arguments = parser.parse_args()
     try:
         if arguments.folder:
             folder, temperature = Path(arguments.folder), arguments.temperature
+            if temperature is None:
+                temperature = runs.run_temperature(folder)
         else:
             folder, header, netlist, temperature = environment()
             simulate(folder, header, netlist)

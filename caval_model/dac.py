@@ -13,9 +13,10 @@ LSB = 0.25 / 1024
 class Model:
     """Output of the DAC at each code from one set of block parameters."""
 
-    def __init__(self, parameters):
+    def __init__(self, parameters, added=0.0):
+        """added: resistance in each unit's step beyond the block run's, such as the drawn jumps."""
         self.parameters = parameters
-        self.units = parameters.units
+        self.units = parameters.units + added
         self.bottom, self.top = parameters.ends
 
     @cached_property

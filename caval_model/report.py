@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, dac, linearity, spread, string, tree, wiring
-from .runs import RunError
+from .runs import RunError, run_temperature
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 GAINS = [30, 50]
@@ -30,14 +30,6 @@ def samples(roots):
     return {corner: sorted(found[corner]) for corner in CORNERS}
 
 
-def temperature(folder):
-    text = (Path(folder) / "header.spice").read_text()
-    match = re.search(r"^\.temp\s+(\S+)", text, re.M)
-    if not match:
-        raise RunError(f"{folder / 'header.spice'} holds no .temp")
-    return float(match[1])
-
-
 def printed(folder):
     """Figures the bench printed in its run."""
     text = (Path(folder) / "command.log").read_text()
@@ -57,8 +49,10 @@ def figures_of_units(units):
 
 def corner_figures(folder, jumps):
     """Model figures of one block run."""
-    parameters = blocks.read(folder, temperature(folder))
-    model = dac.Model(parameters)
+    parameters = blocks.read(folder, run_temperature(folder))
+    unit = parameters.units[:-1].mean()
+    jumped = wiring.chain(unit, jumps) - unit
+    model = dac.Model(parameters, jumped)
     codes = np.arange(1024)
     output = model.output(codes)
     offset, gain = model.offset_and_gain()
@@ -68,8 +62,7 @@ def corner_figures(folder, jumps):
 
     # unit spread and yield, with the drawn wiring on each string
     sigma = spread.unit_spread(parameters.units)
-    unit = parameters.units[:-1].mean()
-    pattern = wiring.chain(unit, jumps) / unit
+    pattern = 1 + jumped / unit
     share, dnl, worst_inl = spread.linearity_yield(sigma, SEEDS, seed=1, pattern=pattern)
     middle = model.levels[512]
     return {
@@ -211,6 +204,7 @@ def write(roots, layout, run_name):
         "1023 x 244.14 uV, both untrimmed and with the R_f divider on the pin. The error after calibration is the "
         "worst INL over all 1,024 codes in volts, which is what remains once the regulator's current monitor has "
         "trimmed offset and gain. At the SiPM every error and the noise are multiplied by the regulator's gain. "
+        "The string's taps hold the drawn jumps at nominal sheet resistance. "
         "The buffer's mismatch in the block run is not the whole DAC's, because the tree precedes the buffer in "
         "caval_dac and the buffer's block deck leaves the tree out, so the offset of each sample is the buffer's "
         "own draw.")

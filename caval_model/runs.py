@@ -103,3 +103,16 @@ def read_table(path, columns, index=None):
         if len(table) != len(index):
             raise RunError(f"{path}: {len(table)} rows, expected {len(index)}")
     return table
+
+
+def run_temperature(folder):
+    """Temperature in C of a run, from the .temp line of its header."""
+    path = Path(folder) / "header.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RunError(f"cannot read {path}: {error.strerror}") from None
+    match = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    if not match:
+        raise RunError(f"{path} holds no .temp line")
+    return number(match[1], str(path))

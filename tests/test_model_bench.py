@@ -36,6 +36,7 @@ def write(path, rows):
 def write_run(folder, amplitude=0.3, offset=1e-3, conductance=0.0, tap512_error=0.0):
     """Block runs and a whole DAC that the model must reproduce exactly, leakage aside."""
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("* written by the test\n.temp 27\n")
     taps = LOW + (np.arange(1025) + bow(amplitude, np.arange(1025))) * LSB
     low, high = taps[0], taps[-1]
     write(folder / "string.txt", zip(range(1025), taps))
@@ -102,6 +103,7 @@ def test_known_run(tmp_path, amplitude):
     assert result["transistor_offset_mv"] == pytest.approx(result["offset_mv"], abs=1e-9)
     assert result["gain_error_pct"] == pytest.approx((divider - 1) * 100, abs=1e-9)
     assert result["path_kohm"] == pytest.approx(8.0, abs=1e-9)
+    assert result["noise_run_uv"] > 0 and result["model_noise_run_uv"] > 0
 
 
 @pytest.mark.parametrize("offset", [1e-3, -1e-3])
@@ -170,7 +172,7 @@ def test_leakage_scale_and_sign(tmp_path):
 
 # reject bad input
 
-@pytest.mark.parametrize("name", ["string.txt", "ladder.txt", "tree.txt", "buffer.txt", "filter.txt", "noise.txt", "dac.txt"])
+@pytest.mark.parametrize("name", ["string.txt", "ladder.txt", "tree.txt", "buffer.txt", "filter.txt", "noise.txt", "dac.txt", "header.spice"])
 def test_missing_file(tmp_path, name):
     folder = write_run(tmp_path / "run")
     (folder / name).unlink()
@@ -198,6 +200,12 @@ def test_garbled_file(tmp_path, name, case, message):
     assert_fails(run("--from", folder), message)
 
 
+def test_header_without_temperature(tmp_path):
+    folder = write_run(tmp_path / "run")
+    (folder / "header.spice").write_text("* no temperature\n")
+    assert_fails(run("--from", folder), "holds no .temp line")
+
+
 def test_sweep_must_span_the_window(tmp_path):
     folder = write_run(tmp_path / "run")
     rows = np.loadtxt(folder / "tree.txt")
@@ -220,7 +228,7 @@ def test_report_names_its_runs(tmp_path):
     for corner, temperature in (("tt", 27), ("ss_cold", -40), ("ff_hot", 80)):
         folder = write_run(tmp_path / "runs" / "spec" / "model" / f"{corner}_sample_1")
         (folder / "header.spice").write_text(f"* {corner}\n.temp {temperature}\n")
-        (folder / "command.log").write_text(run("--from", folder, "--temperature", temperature).stdout)
+        (folder / "command.log").write_text(run("--from", folder).stdout)
     text = report.write([tmp_path / "runs"], layout, "Run T is this test.")
     assert "Run T is this test." in text
     assert "comes from the model" in text
