@@ -236,7 +236,7 @@ def test_report_names_its_runs(tmp_path):
                     "## Offset, gain and the error at the SiPM"):
         assert heading in text
     assert text.count("_sample_1 |") == 12
-    assert "| tt | 0.068 | 100.00 | 0.013 |" in text
+    assert "| tt | 0.068 | 10,000 of 10,000 | 0.013 |" in text
 
 
 def test_report_needs_every_corner(tmp_path):
