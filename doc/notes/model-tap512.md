@@ -8,4 +8,4 @@ Fix: the model adds the tree's loading to the block run's taps. The tree block r
 
 ## What is left
 
-In the model bench's runs on commit 6957745 (build/signoff/model-tt, model-ss and model-ff, samples 1 and 2) the loaded difference was +0.58 uV and -0.80 uV at tt, -0.90 uV and 0.00 uV at ss_cold, and -0.51 uV and -0.44 uV at ff_hot, against 39 uV to 154 uV for the block run alone. At tt it ran smooth from tap 0 to tap 1024 and was the same at every code. A deck of the ladder, the string and the tree alone gives the same taps as the whole DAC within 0.01 uV, and its ladder segments match the block run's to a part in 10^10, so the units are the same draws and the remainder lies between the tree and the model. The same deck solved with Sparse in place of KLU gives taps 1.4 uV to 2.4 uV away from KLU's (seed 2), with abstol at 1e-12 or 1e-15 alike, and with reltol below 1e-9 the operating point no longer converges. The whole-DAC taps therefore carry about 1 uV to 3 uV of solver error, which is as large as the bench's tolerance, so the check sits at the simulator's floor and a seed can fail it by solver error alone. A draw that differs between the two runs moves tap 512 by tens of microvolts, which the check still sees.
+In the model bench's runs on commit 6957745 (build/signoff/model-tt, model-ss and model-ff, samples 1 and 2) the loaded difference was +0.58 uV and -0.80 uV at tt, -0.90 uV and 0.00 uV at ss_cold, and -0.51 uV and -0.44 uV at ff_hot, against 39 uV to 154 uV for the block run alone. At tt it ran smooth from tap 0 to tap 1024 and was the same at every code. A deck of the ladder, the string and the tree alone gives the same taps as the whole DAC within 0.01 uV, and its ladder segments match the block run's to a part in 10^10, so the units are the same draws and the remainder lies between the tree and the model. The same deck solved with Sparse in place of KLU gives taps 1.4 uV to 2.4 uV away from KLU's (seed 2), with abstol at 1e-12 or 1e-15 alike, and at reltol 1e-10 with vntol 1e-12 the operating point no longer converges. The whole-DAC taps therefore carry about 1 uV to 3 uV of solver error, which is as large as the bench's tolerance, so the check sits at the simulator's floor and a seed can fail it by solver error alone. A draw that differs between the two runs moves tap 512 by tens of microvolts, which the check still sees.
