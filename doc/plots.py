@@ -12,8 +12,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
 from linearity import TAPS, BadInput, read_table, tap_figures  # noqa: E402
+from caval_model.blocks import read_string  # noqa: E402
+from caval_model.runs import RunError  # noqa: E402
+from caval_model.spread import INL_LIMIT, linearity_yield, unit_spread  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SIZE = (5.0, 3.0)
@@ -117,6 +122,31 @@ def powerup(root, out):
     save(figure, out, "powerup.png")
 
 
+def model_yield(root, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for key, path in runs(root, "model", "string.txt").items():
+        if not key.endswith("_sample_1"):
+            continue
+        try:
+            taps = read_string(os.path.dirname(path))[0]
+        except RunError as error:
+            raise BadInput(str(error))
+        spread = unit_spread(np.diff(taps))
+        share, _, inl = linearity_yield(spread)
+        print(f"plots: {key}, unit sigma {spread * 100:.3f} %, {share * 100:.2f} % of 10,000 strings pass")
+        worst = np.sort(inl)
+        axis.plot(worst, 1 - np.arange(worst.size) / worst.size,
+                  label=f"{key.replace('_sample_1', '')}, sigma {spread * 100:.2f} %")
+    axis.axvline(INL_LIMIT, color="k", lw=0.8, ls="--")
+    axis.set_xlabel("worst INL (LSB)")
+    axis.set_ylabel("share of strings above")
+    axis.set_yscale("log")
+    axis.set_title("model: worst INL of 10,000 strings, measured unit spread", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    save(figure, out, "yield.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet curves from a signoff run folder")
     parser.add_argument("run", help="run folder, for example build/signoff/caval")
@@ -130,6 +160,7 @@ def main():
                  "rejection (dB)", "rejection of the 1.8 V rail, code 512", "psrr.png")
         step(arguments.run, arguments.out)
         powerup(arguments.run, arguments.out)
+        model_yield(arguments.run, arguments.out)
     except BadInput as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1

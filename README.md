@@ -89,7 +89,7 @@ caval_ctrl (rtl/caval_ctrl.sv) goes through the stock OpenROAD flow on sky130hd 
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/ that prints its figures as `name = number`. Every whole-DAC bench includes benches/include/dac.sp, which drives the code pins through 1 kOhm and loads the output with the regulator's pin (20 pF and 1 GOhm). One vdd source feeds every vdd pin. Each bench checks that the bias is up, or for taps that the rail is up and the tree passes the held tap, before it measures. The rail, the bias, the buffer, the window ends and the tree's upper five levels carry start values for the operating point in their own cells. Each code bit has its own source, and the transient benches start at code 1023, so that no operating point needs gmin stepping. The taps, psrr, noise, loop and string benches solve their operating points to a reltol of 1e-6 and the codes bench to 1e-7. The transient benches use 1e-5 (settle, rewrite) or 1e-4 (function, startup) with steps of at most 20 us, which resolves their bands of 0.5 LSB and 2.5 mV (5 us in the 1 ms ramp of startup).
+Each bench is a plain ngspice deck under benches/ that prints its figures as `name = number`. Every whole-DAC bench includes benches/include/dac.sp, which drives the code pins through 1 kOhm and loads the output with the regulator's pin (20 pF and 1 GOhm). The function and startup benches include benches/include/caval.sp instead, which drives caval's logic inputs through 1 kOhm with 1 ns edges and runs the clock only in bursts around each write. One vdd source feeds every vdd pin. Each bench checks that the bias is up, or for taps that the rail is up and the tree passes the held tap, before it measures. The rail, the bias, the buffer, the window ends and the tree's upper five levels carry start values for the operating point in their own cells. Each code bit has its own source, and the transient benches start at code 1023, so that no operating point needs gmin stepping. The taps, psrr, noise, loop and string benches solve their operating points to a reltol of 1e-6 and the codes bench to 1e-7. The transient benches use 1e-5 (settle, rewrite) or 1e-4 (function, startup) with steps of at most 20 us, which resolves their bands of 0.5 LSB and 2.5 mV (5 us in the 1 ms ramp of startup).
 
 | Bench | Circuit | Analysis | Figures | Runs | CPU time |
 |---|---|---|---|---|---|
@@ -99,11 +99,16 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 | noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 10 points a decade | vn_uv, density_1hz_nv | 3 corners | 30.9 min (9.6 to 10.7 min a run) |
 | settle | caval_dac | tran, all bits from 1023 to 0 and back | settle_ms | 3 corners | 13.4 min |
 | loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | 15.7 min |
-| startup | caval_dac, vref present from t = 0, code 512 | tran from rest, vdd ramp of 1 us and of 1 ms, output 4 ms after the ramp | vout_v, ready_us | 2 ramps at each of 3 corners | 23.2 min |
+| startup | caval, vref present from t = 0, every flop of caval_ctrl at one | tran from rest, vdd ramp of 1 us and of 1 ms, a write of 512 on the two edges that raise ready_sync (ignored), a write of 512 1.5 ms after the ramp | vout_v, ready_us, early_out_lsb | 2 ramps at each of 3 corners | 6 to 8 min a run (single runs) |
 | current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | 1.7 min |
-| function | caval_dac | tran, codes 1023, 0 and 512 written with 1 ns edges through 1 kOhm, read 2.4 ms after each write | error_mv | 3 corners | 9.1 min |
+| function | caval | tran, codes 1023, 0 and 512 written through caval_ctrl in bursts of two clock periods, read 2.4 ms after each write | error_mv | 3 corners | 6.5 to 12 min a run (single runs) |
 | rewrite | caval_dac | tran, ten full-scale writes 10 us apart from code 1023, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 43.9 min (13.6 to 15.9 min a run) |
+| logic | caval_ctrl in Icarus, RTL and the routed netlist with the kit's functional cell models (benches/logic.py) | self-checking bench against a reference model, and a reset test | failures, reset_unknowns | 1 | about 1 s |
+| flow | the routed caval_ctrl, timed by OpenROAD at the flow's slow and fast corners with the 5 % derate (benches/flow.py) | reads the router's report and times the routed database with its extracted parasitics | setup_slack_ns, hold_slack_ns, route_violations | 1 | about 2 s, and about 80 s for the flow in the build |
+| model | block decks of the string (with every cell that precedes it in caval_dac), two tree cells, the buffer and its noise, then caval_dac at the 32 codes (benches/model.py) | op and .noise of the blocks, the model, and the dc sweep of the whole DAC | inl_agreement_lsb, model and transistor INL, tap 512 against the whole DAC, offset, gain error, noise | 3 samples at each of 3 corners | 7 to 15 min a run (single runs) |
 | string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | not simulated in run C (see Results); DRC, LVS, extraction and the layout fault took about 1.7 min |
+
+Four planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the checks catch a designer's slip: the Miller capacitor drawn a tenth of its size must fail the phase margin, the ladder's top drawn with twice its segments must fail the typical function row (it moves the window to 0.642 V to 0.857 V, and the model's offset with it), the code register cleared ahead of the synchroniser must fail the logic bench, and a tap label moved in the drawn string must fail LVS.
 
 The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders of run C. signoff/caval.toml took 436.8 CPU-minutes in its benches and 15.7 in its planted fault, which reruns the loop bench at three corners, and signoff/caval_string.toml about 1.7, so the whole sign-off came to about 455 CPU-minutes. Run C took 78 minutes on 8 cores with 7 jobs, and its user time was 442 minutes. Ten runs passed 10 minutes: the five codes runs at ss_cold, the three rewrite runs and two noise runs.
 
