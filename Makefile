@@ -11,7 +11,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 FLOW_SOURCES := flow/run.sh flow/config.mk flow/caval_ctrl.sdc flow/post_cts.tcl rtl/caval_ctrl.sv
 
 
-BENCHES := taps codes psrr noise settle loop startup current function rewrite
+BENCHES := taps codes psrr noise settle loop startup current function rewrite logic flow
 SIGNOFF_JOBS ?= 7
 
 .PHONY: all netlists layout flow layout-plot plots sim test diagnostics smoke crossings model clean
@@ -64,7 +64,7 @@ plots:
 	python3 doc/plots.py $(RUN)
 
 # quick look: benches at the typical corner without mismatch, then the table
-sim: netlists
+sim: netlists layout flow
 	signoff sim signoff/caval.toml $(BENCHES) --corner tt --samples 0 -j $(SIGNOFF_JOBS) --out build/signoff/sim
 	cat build/signoff/sim/spec/table.md
 
@@ -79,7 +79,7 @@ smoke: netlists layout flow
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high,ss_cold_high,ss_hot_low
-crossings: netlists layout
+crossings: netlists layout flow
 	signoff sim benches/diagnostics/crossings.toml taps loop psrr noise function --corner $(CROSSINGS) \
 	  --samples 0 -j $(SIGNOFF_JOBS) --out build/signoff/crossings
 	signoff sim benches/diagnostics/crossings.toml startup --corner $(CROSSINGS) --at ramp_us=1 \

@@ -226,9 +226,18 @@ named in each row. Run A is `signoff run signoff/caval.toml` in a fresh clone of
    * - D3
      - The same seed does not give the same string in a block deck of the string alone.
      - high
-     - The string's block deck will keep every instance that precedes the string in
-       caval_dac, in order.
-     - Not built yet: the model and its bench are on the pending list.
+     - The string's block deck (benches/model/string.sp) keeps the rail, the ten code
+       buffers and the ladder before the string, in caval_dac's order, with its sources
+       and probes after every cell. The model loads its taps with the tree's measured
+       junction currents, which move tap 512 by 39 uV to 154 uV.
+     - model bench, which fails unless tap 512 of the block run, loaded by the model's
+       tree, equals tap 512 of its whole-DAC run within 1 uV. Single runs on commit
+       6957745 with samples 1 and 2 at each corner (schematic analog blocks, extracted
+       string): within 0.90 uV in all six, and the model's worst INL at the 32 codes
+       agrees with the transistors' within 0.0021 LSB to 0.0132 LSB against 0.15 LSB
+       (Error and noise model). A deck of ladder, string and tree gives the whole DAC's
+       taps within 0.01 uV, and the same deck solved with another matrix solver moves
+       them by 1.4 uV to 2.4 uV, so the 1 uV bound sits near the solver's own error.
    * - D4
      - The sign-off count left out the string's configuration, the planted faults, the
        model, the logic and the flow.

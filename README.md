@@ -18,6 +18,9 @@ vdd 1.8 V --> caval_rail --> vsw (code buffers)
 
 ## Results
 
+The user guide, with the ports, the register interface, power-up, the error budget at the SiPM and the main curves, is the [datasheet](doc/datasheet.md).
+
+
 This version moved the tree's wells onto the window's ends with 3 um switches, builds the ladder from segments of the unit's length, lowers the rail filter's corner to 33 Hz (9.6 MOhm), and simulates caval_string from its extracted layout (capacitance only) in every bench. Every other block is simulated from its schematic.
 
 - Run C is the CI run: `bash .ci/run` in a fresh clone of commit 50d3cfc with an empty HOME, 7 jobs on an 8-core machine that ran nothing else. Both configurations ended `SIGNOFF OPEN`, and both planted faults were caught (the Miller capacitor fault failed the phase margin, the layout fault failed LVS).
@@ -54,7 +57,7 @@ You need the tools of the `chip` machine image: ngspice, xschem, Magic, KLayout,
 |---|---|
 | `make` | Builds every netlist from xschem, draws caval_string in Magic, and runs caval_ctrl through the OpenROAD flow into build/ |
 | `make flow` | The OpenROAD flow alone, and the routed netlist as SPICE |
-| `make sim` | The quick look: every bench of the DAC once at tt without mismatch, then their table |
+| `make sim` | The quick look: every bench but the model once at tt without mismatch, then their table |
 | `make test` | What CI runs: the unit tests, then `signoff run` whole on signoff/caval.toml and on signoff/caval_string.toml, then the open items of signoff/pending |
 | `make layout-plot` | Redraws doc/img/caval_string.png from the GDS with KLayout |
 | `make plots RUN=build/signoff/caval` | Redraws the datasheet's curves under doc/img/ from the run folder of a `signoff run` or `signoff sim` |

@@ -68,3 +68,25 @@ A host should power up as follows:
 ## Offset and gain error
 
 Offset and gain error are reported untrimmed. They come from the window ladder (V(tap[0]) and V(tap[1024]) move with the resistor corner and temperature), the buffer's offset, and the divider that Rf (770 kOhm) forms with the pin's 1 GOhm, which lowers the output by about 0.08 %. The system calibrates both through the regulator's current monitor below the SiPM's breakdown, which measures the whole chain, DAC and regulator together. After that calibration what the DAC adds to the SiPM's overvoltage is its INL, its noise and its drift between calibrations, which the error budget below gives.
+
+## Error budget at the SiPM
+
+The regulator multiplies every error and the noise of the reference by its gain. The table gives the model's figures (Error and noise model, run M: the model bench at each corner with mismatch sample 1, its parameters from the block runs of that run). The untrimmed error is the worst distance from 0.750 V + code x 244.14 uV over all 1,024 codes, and the calibrated error is what remains once offset and gain are calibrated, the worst INL over all codes. The noise is integrated from 1 Hz to 10 MHz at mid-code.
+
+| Corner | At out: untrimmed, calibrated, noise | At the SiPM, gain 30: untrimmed, calibrated, noise | At the SiPM, gain 50: untrimmed, calibrated, noise |
+|---|---|---|---|
+| tt | 0.161 mV, 31 uV, 5.94 uV | 5 mV, 0.94 mV, 178 uV | 8 mV, 1.56 mV, 297 uV |
+| ss_cold | 0.222 mV, 31 uV, 5.30 uV | 7 mV, 0.91 mV, 159 uV | 11 mV, 1.52 mV, 265 uV |
+| ff_hot | 0.809 mV, 59 uV, 6.65 uV | 24 mV, 1.76 mV, 199 uV | 40 mV, 2.93 mV, 332 uV |
+
+After calibration the DAC moves the overvoltage by at most 2.9 mV at a gain of 50, a quarter of one LSB step there (12.2 mV), and its noise adds at most 0.33 mV rms. At ff_hot the tree's junction leakage, fed from tap[1024] into tap[0], narrows the window by 0.38 %, which the calibration removes.
+
+The model takes its yield from the unit spread measured in each block run: 10,000 strings drawn at each corner all meet the DNL, INL and monotonicity limits, with a worst INL of 0.52 LSB.
+
+![model: share of 10,000 strings whose worst INL exceeds a value, from the unit spread of the named run](img/yield.png)
+
+## Layout
+
+caval_string is drawn in Magic: 1,024 res_high_po units of 5.73 um x 3.1 um in a 32 x 32 array inside a ring of dummy units on vss, 213 um x 373 um. The chain runs up column 0, down column 31, up column 1 and so on, so that a linear gradient along either axis adds no first-order bow: a gradient of 1 % per mm across the columns gives 0.031 LSB of INL, against 0.254 LSB for a plain serpentine (model, run M). The 31 jumps between columns are drawn with the same resistance on met3 and met4 and add at most 0.018 LSB of DNL and INL. The other analog blocks are simulated from their schematics, and caval_ctrl is routed by the stock OpenROAD flow on a 60 um x 60 um block.
+
+![caval_string: poly units (red), metal1 straps (blue), metal3 tracks (teal) and metal4 risers (brown)](img/caval_string.png)
