@@ -10,7 +10,9 @@ gives the failing case, its severity, the fix or the reason for none, and the te
 that covers it. Results are from the schematic unless a row says extracted, at the run
 named in each row. Run A is `signoff run signoff/caval.toml` in a fresh clone of commit
 55a928d (5 jobs, on a machine loaded by other simulations). Run C is the CI run
-(`bash .ci/run`) in a fresh clone of commit 50d3cfc (7 jobs on 8 cores).
+(`bash .ci/run`) in a fresh clone of commit 50d3cfc (7 jobs on 8 cores). Run D is the CI
+run of commit c72be1e, stopped after its startup, function and first model runs, and run E
+the CI run of commit 73af0cc, which has the same circuits and benches.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +63,12 @@ named in each row. Run A is `signoff run signoff/caval.toml` in a fresh clone of
      - The startup bench runs caval from rest with every flop of caval_ctrl set to one
        at t = 0, ignores a write of 512 on the two edges that raise ready_sync, and
        prints the highest output before the accepted write (row power_on, at most
-       tap[0] + 0.5 LSB, both ramps, every corner). Single runs on commit 9ca72f2
-       (schematic): -4.3 LSB at ss_cold with the 1 us ramp and -1.5 LSB at ff_hot with
-       the 1 ms ramp. The logic bench runs the same sequence in Icarus, on the RTL and
+       tap[0] + 0.5 LSB, both ramps, every corner). In run D (schematic, kit cells
+       extracted) the register holds code 0 until the accepted write in all six runs,
+       and the output stays below tap[0] in five, from -4.3 LSB (ss_cold, 1 us ramp) to
+       -1.5 LSB (ff_hot, 1 ms ramp). At ss_cold with the 1 ms ramp it passes tap[0] by
+       70 LSB (17 mV) at the end of the ramp and falls back within 0.7 ms, so the row
+       is unmet there and stands on the pending list. The logic bench runs the same sequence in Icarus, on the RTL and
        on the routed netlist. Runs before that commit had started the startup bench
        with the cells' start values in place (Start values in runs from rest), so
        their ready times of 0.72 us to 0.83 us do not stand; from rest ready rises at

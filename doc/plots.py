@@ -82,11 +82,13 @@ def linearity(root, out):
     save(figure, out, "linearity.png")
 
 
-def spectrum(root, out, bench, name, scale, label, title, output):
+def spectrum(root, out, bench, name, scale, label, title, output, logarithmic=False):
     figure, axis = plt.subplots(figsize=SIZE)
     for key, path in runs(root, bench, name).items():
         frequency, (value,) = columns(path, 1)
         axis.semilogx(frequency, scale(value), label=corner_of(key))
+    if logarithmic:
+        axis.set_yscale("log")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel(label)
     axis.set_title(title, fontsize=9)
@@ -152,10 +154,11 @@ def main():
     parser.add_argument("run", help="run folder, for example build/signoff/caval")
     parser.add_argument("--out", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "img"))
     arguments = parser.parse_args()
+    os.makedirs(arguments.out, exist_ok=True)
     try:
         linearity(arguments.run, arguments.out)
         spectrum(arguments.run, arguments.out, "noise", "noise.txt", lambda v: v * 1e9,
-                 "nV/sqrt(Hz)", "output noise density, code 512", "noise.png")
+                 "nV/sqrt(Hz)", "output noise density, code 512", "noise.png", logarithmic=True)
         spectrum(arguments.run, arguments.out, "psrr", "psrr.txt", lambda v: -v,
                  "rejection (dB)", "rejection of the 1.8 V rail, code 512", "psrr.png")
         step(arguments.run, arguments.out)

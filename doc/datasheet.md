@@ -52,9 +52,21 @@ The clock can stop between writes. A burst of two periods is enough for a write 
 | Load at out | | 20 pF in parallel with 1 GOhm | | |
 | Clock period | 25 | | | ns |
 
+## Curves
+
+The curves come from the CI run named under Characteristics (`make plots RUN=...` draws them from its run folder). They are simulated on the schematic of every analog block but caval_string, which is extracted from its layout, and on the routed caval_ctrl with the kit cells extracted.
+
+![DNL and INL against code for the sample with the worst INL](img/linearity.png)
+
+![output noise density at code 512 at each corner](img/noise.png)
+
+![rejection of the 1.8 V rail at code 512 at each corner](img/psrr.png)
+
+![full-scale steps at each corner, code 1023 to 0 and back](img/step.png)
+
 ## Power-up
 
-The code register holds code 0, the lowest SiPM bias, from the moment the supply rises, whatever state its flops wake in. caval_bias raises ready once its current is established, and until then ready clears the synchroniser and, through ready_sync, the register. The output climbs from zero through the post-filter to V(tap[0]) within about 1.5 ms of the supply ramp (the rail filter and the post-filter set the pace), and it stays at or below V(tap[0]) until the first accepted write. rst_n is not needed at power-up, and it can clear the code at any time.
+The code register holds code 0, the lowest SiPM bias, from the moment the supply rises, whatever state its flops wake in. caval_bias raises ready once its current is established, and until then ready clears the synchroniser and, through ready_sync, the register. The output climbs from zero through the post-filter to V(tap[0]) within about 1.5 ms of the supply ramp (the rail filter and the post-filter set the pace), and it stays below V(tap[0]) until the first accepted write, except at the slow, cold corner with a 1 ms ramp. There it passes V(tap[0]) by 17 mV (70 LSB) at the end of the ramp while the register holds code 0, and falls back to V(tap[0]) within about 0.7 ms. The power-on row is unmet there. The code buffers' supply (vsw) lags the supply in a slow ramp, so the tree passes a tap near the top of the window until vsw is up, and the buffer carries it into the filter. The cause is known and not yet mended. rst_n is not needed at power-up, and it can clear the code at any time.
 
 A host should power up as follows:
 
