@@ -21,33 +21,38 @@ vdd 1.8 V --> caval_rail --> vsw (code buffers)
 The user guide, with the ports, the register interface, power-up, the error budget at the SiPM and the main curves, is the [datasheet](doc/datasheet.md).
 
 
-This version moved the tree's wells onto the window's ends with 3 um switches, builds the ladder from segments of the unit's length, lowers the rail filter's corner to 33 Hz (9.6 MOhm), and simulates caval_string from its extracted layout (capacitance only) in every bench. Every other block is simulated from its schematic.
+This version adds caval_ctrl, routed by the stock OpenROAD flow, and the caval top, and moves the function and startup benches onto caval. caval_string is simulated from its extracted layout (capacitance only) and the kit cells of caval_ctrl from theirs, in every bench. Every other block is simulated from its schematic.
 
-- Run C is the CI run: `bash .ci/run` in a fresh clone of commit 50d3cfc with an empty HOME, 7 jobs on an 8-core machine that ran nothing else. Both configurations ended `SIGNOFF OPEN`, and both planted faults were caught (the Miller capacitor fault failed the phase margin, the layout fault failed LVS).
-- Run X is `make crossings` (Crossings) on commit 13c3f94, which has the same circuits and benches, at five crossings of the ranges without mismatch.
+- Run E is the CI run: `bash .ci/run` in a fresh clone of commit 73af0cc beside the shared lock, with an empty HOME, 7 jobs on an 8-core machine that ran nothing else. Its configuration of the DAC failed on two rows (below), and the commit after it lists both on signoff/pending.
+- Run X is `make crossings` (Crossings) on commit 13c3f94, which has the analog circuits of run E, at five crossings of the ranges without mismatch. The function and startup benches have moved onto caval since, and the crossings were not run again.
 - Run S is `signoff sim signoff/caval_string.toml string` at each corner with 5 samples, on the drawn string alone, which has not changed since.
 
 | Row | Limit | Worst | Unit | Where | Run | Status |
 |---|---|---|---|---|---|---|
-| DNL, all 1,024 taps, with mismatch | at most 0.5 | 0.0302 | LSB | ss_cold sample 12 | C, 30 samples at each corner | met, extracted string |
-| Smallest step between adjacent taps, with mismatch | at least 0 | 0.9698 | LSB | ss_cold sample 12 | C | met, extracted string |
-| INL (endpoint fit), all 1,024 taps, with mismatch | at most 1 | 0.487 | LSB | ff_hot sample 30 (0.375 at tt, 0.378 at ss_cold) | C | met, extracted string |
-| DNL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.00068 | LSB | ss_cold sample 5 | C, 5 samples at each corner | met, extracted string |
-| INL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.0124 | LSB | ss_cold sample 2 | C | met, extracted string |
-| Rejection of the 1.8 V rail, 1 Hz to 10 MHz, mid-code | at least 54 | 69.5 | dB | ss_cold (70.4 at tt, 70.8 at ff_hot) | C | met; 69.5 to 70.8 dB at the crossings (X) |
-| Rejection, stretch | at least 66 | 69.5 | dB | ss_cold | C | met (stretch) |
-| Output noise, 1 Hz to 10 MHz, mid-code | at most 12 | 6.69 | uV | ff_hot (5.97 at tt, 5.29 at ss_cold) | C | met; 5.19 to 6.72 uV at the crossings (X) |
-| Output noise, stretch | at most 8 | 6.69 | uV | ff_hot | C | met (stretch) |
-| Full-scale step settles within 0.5 LSB | at most 2 | 1.546 | ms | ss_cold (1.270 at tt, 1.006 at ff_hot) | C | met |
-| Buffer phase margin | at least 55 | 66.4 | deg | ff_hot (73.6 at tt, 72.5 at ss_cold) | C | met; 61.6 to 85.1 deg at the crossings (X) |
-| Output at mid-code 4 ms after the supply ramp | 0.870 to 0.880 | 0.87404 | V | ss_cold, 1 us ramp | C | met at both ramps and every corner; 0.8741 to 0.8746 V at the crossings (X) |
-| Current from the 1.8 V rail at mid-code | at most 60 | 25.27 | uA | tt | C | met |
-| Output error at written codes, typical corner | at most 2.5 | 0.86 | mV | tt | C | met |
-| Output error at written codes, every corner | at most 2.5 | 1.03 | mV | ss_cold (0.91 at ff_hot) | C | met; 0.92 to 1.21 mV at the crossings (X) |
-| Settling after ten full-scale writes 10 us apart | at most 2 | 1.512 | ms | ss_cold (1.240 at tt, 0.982 at ff_hot) | C | met |
+| DNL, all 1,024 taps, with mismatch | at most 0.5 | 0.0302 | LSB | ss_cold sample 12 | E, 30 samples at each corner | met, extracted string |
+| Smallest step between adjacent taps, with mismatch | at least 0 | 0.9698 | LSB | ss_cold sample 12 | E | met, extracted string |
+| INL (endpoint fit), all 1,024 taps, with mismatch | at most 1 | 0.487 | LSB | ff_hot sample 30 (0.375 at tt, 0.378 at ss_cold) | E | met, extracted string |
+| DNL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.00068 | LSB | ss_cold | E, 5 samples at each corner | met, extracted string |
+| INL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.0125 | LSB | ss_cold | E | met, extracted string |
+| Rejection of the 1.8 V rail, 1 Hz to 10 MHz, mid-code | at least 54 | 69.5 | dB | ss_cold (70.4 at tt, 70.8 at ff_hot) | E | met |
+| Rejection, stretch | at least 66 | 69.5 | dB | ss_cold | E | met (stretch) |
+| Output noise, 1 Hz to 10 MHz, mid-code | at most 12 | 6.69 | uV | ff_hot (5.97 at tt, 5.29 at ss_cold) | E | met |
+| Output noise, stretch | at most 8 | 6.69 | uV | ff_hot | E | met (stretch) |
+| Full-scale step settles within 0.5 LSB | at most 2 | 1.546 | ms | ss_cold (1.270 at tt, 1.006 at ff_hot) | E | met |
+| Buffer phase margin | at least 55 | 66.4 | deg | ff_hot (73.6 at tt, 72.5 at ss_cold) | E | met |
+| Output at mid-code 4 ms after the supply ramp | 0.870 to 0.880 | 0.8741 | V | ss_cold | E | met at both ramps and every corner |
+| Highest output before the first accepted write, above tap[0] | at most 0.5 | 69.5 | LSB | ss_cold, 1 ms ramp (-2.06 at tt, -1.50 at ff_hot, -4.35 at ss_cold with the 1 us ramp) | E | unmet at ss_cold with the 1 ms ramp, on the pending list |
+| Current from the 1.8 V rail at mid-code | at most 60 | 25.27 | uA | tt | E | met |
+| Output error at written codes, typical corner | at most 2.5 | 0.86 | mV | tt | E | met, on caval |
+| Output error at written codes, every corner | at most 2.5 | 1.03 | mV | ss_cold (0.91 at ff_hot) | E | met, on caval |
+| Settling after ten full-scale writes 10 us apart | at most 2 | 1.512 | ms | ss_cold (1.240 at tt, 0.982 at ff_hot) | E | met |
+| Worst INL of the model against the transistors, 32 codes | at most 0.15 | 0.0132 | LSB | ss_cold sample 2 | E, 3 samples at each corner | 8 of 9 runs met; ss_cold sample 3 stopped on its tap 512 check (3.25 uV against 1 uV), on the pending list |
+| Failures of the logic bench, and unknown outputs after reset | 0 and 0 | 0 and 0 | | RTL and routed netlist | E | met |
+| Setup and hold slack at the slow and fast corners, 5 % derate | at least 0 | 9.20 and 0.136 | ns | | E | met |
+| Violations left by the router | 0 | 0 | | | E | met |
 | DNL of the drawn string alone, with mismatch | at most 0.5 | 0.0293 | LSB | ss_cold sample 4 | S | met, extracted; open in signoff (see below) |
 
-DRC of caval_string is clean in Magic and KLayout, LVS matches in netgen and the extraction ran in run C (`signoff run signoff/caval_string.toml`). Its row string_dnl stops in signoff before it simulates, because the string bench has no supply and the locked row gives no reason for a deck without vdd, so it stands on signoff/pending with the figures of run S. The model, the logic and its flow are not built yet, so their six rows are not measured and stand on the pending list.
+DRC of caval_string is clean in Magic and KLayout, LVS matches in netgen, the extraction ran and the layout fault was caught in run E (`signoff run signoff/caval_string.toml`, SIGNOFF OPEN). Its row string_dnl stops in signoff before it simulates, because the string bench has no supply and the locked row gives no reason for a deck without vdd, so it stands on signoff/pending with the figures of run S. In run E signoff/caval.toml ended SIGNOFF FAIL on the model row, whose ss_cold sample 3 stopped on its tap 512 check while it was not yet on the pending list; all three of its planted faults were caught. The commit after run E lists that row, and no CI run of it was made.
 
 ## Using it
 
@@ -96,26 +101,26 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 
 | Bench | Circuit | Analysis | Figures | Runs | CPU time |
 |---|---|---|---|---|---|
-| taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | 144.9 min (97 s a run on average, longest 2.4 min) |
-| codes | caval_dac | one dc sweep over 32 codes, taps and output of the same points, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | 147.8 min: 8.2 to 9.2 min a run at tt, 12.3 to 14.8 at ss_cold, 7.0 to 7.4 at ff_hot |
-| psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | 6.3 min |
-| noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 10 points a decade | vn_uv, density_1hz_nv | 3 corners | 30.9 min (9.6 to 10.7 min a run) |
-| settle | caval_dac | tran, all bits from 1023 to 0 and back | settle_ms | 3 corners | 13.4 min |
-| loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | 15.7 min |
-| startup | caval, vref present from t = 0, every flop of caval_ctrl at one | tran from rest, vdd ramp of 1 us and of 1 ms, a write of 512 on the two edges that raise ready_sync (ignored), a write of 512 1.5 ms after the ramp | vout_v, ready_us, early_out_lsb | 2 ramps at each of 3 corners | 6 to 8 min a run (single runs) |
-| current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | 1.7 min |
-| function | caval | tran, codes 1023, 0 and 512 written through caval_ctrl in bursts of two clock periods, read 2.4 ms after each write | error_mv | 3 corners | 6.5 to 12 min a run (single runs) |
-| rewrite | caval_dac | tran, ten full-scale writes 10 us apart from code 1023, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 43.9 min (13.6 to 15.9 min a run) |
+| taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | 89.1 min (36 s to 102 s a run) |
+| codes | caval_dac | one dc sweep over 32 codes, taps and output of the same points, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | 121.7 min (4.6 to 12.0 min a run, five runs over 10 min) |
+| psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | 3.4 min |
+| noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 10 points a decade | vn_uv, density_1hz_nv | 3 corners | 20.6 min (6.2 to 7.5 min a run) |
+| settle | caval_dac | tran, all bits from 1023 to 0 and back | settle_ms | 3 corners | 6.7 min |
+| loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | 11.1 min |
+| startup | caval, vref present from t = 0, every flop of caval_ctrl at one | tran from rest, vdd ramp of 1 us and of 1 ms, a write of 512 on the two edges that raise ready_sync (ignored), a write of 512 1.5 ms after the ramp | vout_v, ready_us, early_out_lsb | 2 ramps at each of 3 corners | 41.0 min (4.7 to 9.8 min a run) |
+| current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | 1.1 min |
+| function | caval | tran, codes 1023, 0 and 512 written through caval_ctrl in bursts of two clock periods, read 2.4 ms after each write | error_mv | 3 corners | 22.5 min (5.9 to 10.5 min a run) |
+| rewrite | caval_dac | tran, ten full-scale writes 10 us apart from code 1023, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 27.8 min (8.1 to 10.5 min a run) |
 | logic | caval_ctrl in Icarus, RTL and the routed netlist with the kit's functional cell models (benches/logic.py) | self-checking bench against a reference model, and a reset test | failures, reset_unknowns | 1 | about 1 s |
 | flow | the routed caval_ctrl, timed by OpenROAD at the flow's slow and fast corners with the 5 % derate (benches/flow.py) | reads the router's report and times the routed database with its extracted parasitics | setup_slack_ns, hold_slack_ns, route_violations | 1 | about 2 s, and about 80 s for the flow in the build |
-| model | block decks of the string (with every cell that precedes it in caval_dac), two tree cells, the buffer and its noise, then caval_dac at the 32 codes (benches/model.py) | op and .noise of the blocks, the model, and the dc sweep of the whole DAC | inl_agreement_lsb, model and transistor INL, tap 512 against the whole DAC, offset, gain error, noise | 3 samples at each of 3 corners | 7 to 15 min a run (single runs) |
-| string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | not simulated in run C (see Results); DRC, LVS, extraction and the layout fault took about 1.7 min |
+| model | block decks of the string (with every cell that precedes it in caval_dac), two tree cells, the buffer and its noise, then caval_dac at the 32 codes (benches/model.py) | op and .noise of the blocks, the model, and the dc sweep of the whole DAC | inl_agreement_lsb, model and transistor INL, tap 512 against the whole DAC, offset, gain error, noise | 3 samples at each of 3 corners | 84.0 min (6.8 to 13.9 min a run, three over 10 min) |
+| string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | not simulated in run E (see Results); DRC, LVS, extraction and the layout fault took about 2 min |
 
 Four planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the checks catch a designer's slip: the Miller capacitor drawn a tenth of its size must fail the phase margin, the ladder's top drawn with twice its segments must fail the typical function row (it moves the window to 0.642 V to 0.857 V, and the model's offset with it), the code register cleared ahead of the synchroniser must fail the logic bench, and a tap label moved in the drawn string must fail LVS.
 
-The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders of run C. signoff/caval.toml took 436.8 CPU-minutes in its benches and 15.7 in its planted fault, which reruns the loop bench at three corners, and signoff/caval_string.toml about 1.7, so the whole sign-off came to about 455 CPU-minutes. Run C took 78 minutes on 8 cores with 7 jobs, and its user time was 442 minutes. Ten runs passed 10 minutes: the five codes runs at ss_cold, the three rewrite runs and two noise runs.
+The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders of run E. signoff/caval.toml took 429.0 CPU-minutes in its benches and 18.0 in its three planted faults (the Miller capacitor fault reruns the loop bench at three corners, 11.6 minutes; the ladder fault the typical function run, 6.4; the logic fault the logic bench, 1 s), signoff/caval_string.toml well under a minute in its simulations, and the flow in the build about 1.3, so the whole sign-off came to about 450 CPU-minutes. Run E took 78 minutes on 8 cores with 7 jobs, and its user time was 447 minutes. Ten runs passed 10 minutes: five codes runs, three model runs, one function run and one rewrite run.
 
-The count does not close, against 150 CPU-minutes and no run over 10 minutes. With 7 jobs on 8 cores a run takes about 20 % longer than alone (a taps run 79 s alone at tt against 97 s in run C), so on two cores the sign-off would need about 190 to 230 minutes, over CI's 120. Every whole-DAC run spends 40 s to 60 s building the kit's instance models before it solves anything, which grows faster than the number of MOSFETs and resistors (CPU time of the benches, Model building), and taps and codes are 67 % of the total. A whole-DAC run holds about 2.7 GB, which is why `make test` runs 7 jobs (SIGNOFF_JOBS).
+The count does not close, against 180 CPU-minutes and no run over 10 minutes. On two cores the sign-off would need about 230 minutes, over CI's 120. Every whole-DAC run spends 40 s to 60 s building the kit's instance models before it solves anything, which grows faster than the number of MOSFETs and resistors (CPU time of the benches, Model building); taps, codes and the model bench's sweep of the whole DAC are 66 % of the total. A whole-DAC run holds about 2.7 GB, which is why `make test` runs 7 jobs (SIGNOFF_JOBS).
 
 ## Layout
 

@@ -52,9 +52,41 @@ The clock can stop between writes. A burst of two periods is enough for a write 
 | Load at out | | 20 pF in parallel with 1 GOhm | | |
 | Clock period | 25 | | | ns |
 
+## Characteristics
+
+Every figure below is from run E, the CI run (`bash .ci/run`) of commit 73af0cc, at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 80 C, resistors and capacitors low), with vref at 1.2 V. Transistor figures are simulated with caval_string extracted from its layout (capacitance only), the kit cells of caval_ctrl extracted from theirs, and every other analog block from its schematic. Where a row takes mismatch samples, the worst sample is given. The model's figures come from the model bench of the same run, and the logic's from Icarus and the OpenROAD flow.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Unit | From |
+|---|---|---|---|---|---|---|
+| DNL, all 1,024 taps, 30 samples | at most 0.5 | 0.0299 | 0.0302 | 0.0297 | LSB | extracted string |
+| Smallest step between taps, 30 samples | at least 0 | 0.970 | 0.970 | 0.970 | LSB | extracted string |
+| INL, endpoint fit, all 1,024 taps, 30 samples | at most 1 | 0.375 | 0.378 | 0.487 | LSB | extracted string |
+| DNL added over 32 codes, 5 samples | at most 0.1 | 0.00003 | 0.00068 | 0.00002 | LSB | extracted string |
+| INL added over 32 codes, 5 samples | at most 0.1 | 0.0066 | 0.0125 | 0.0060 | LSB | extracted string |
+| Rejection of the 1.8 V rail, 1 Hz to 10 MHz, code 512 | at least 54 (66 stretch) | 70.4 | 69.5 | 70.8 | dB | schematic |
+| Output noise, 1 Hz to 10 MHz, code 512, from .noise | at most 12 (8 stretch) | 5.97 | 5.29 | 6.69 | uV rms | schematic |
+| Full-scale settling to 0.5 LSB | at most 2 | 1.270 | 1.546 | 1.006 | ms | schematic |
+| Settling after ten full-scale writes 10 us apart | at most 2 | 1.240 | 1.512 | 0.982 | ms | schematic |
+| Buffer phase margin, worst of codes 0, 512, 1023 | at least 55 | 73.6 | 72.5 | 66.4 | deg | schematic |
+| Output 4 ms after a supply ramp of 1 us and of 1 ms, code 512 | 0.870 to 0.880 | 0.8743 | 0.8741 | 0.8747 | V | schematic |
+| Highest output before the first write, above tap[0], worse ramp | at most 0.5 | -2.06 | 69.5 (unmet, 1 ms ramp) | -1.50 | LSB | schematic |
+| Supply current, idle, code 512 | at most 60 | 25.27 | | | uA | schematic |
+| Output error at written codes 1023, 0 and 512 | at most 2.5 | 0.86 | 1.03 | 0.91 | mV | schematic |
+| Model's worst INL at the 32 codes against the transistors, 3 samples | at most 0.15 | 0.0028 | 0.0132 (sample 3 stopped, see below) | 0.0025 | LSB | model |
+| Logic bench failures, RTL and routed netlist | 0 | 0 | | | | Icarus |
+| Unknown outputs after reset | 0 | 0 | | | | Icarus |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 9.20 | | | ns | OpenROAD |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.136 | | | ns | OpenROAD |
+| Violations left by the router | 0 | 0 | | | | OpenROAD |
+| DNL of the drawn string alone, 5 samples | at most 0.5 | 0.029 (run S) | | | LSB | extracted string |
+
+Two rows are unmet. At ss_cold with the 1 ms ramp the output passes tap[0] by 17 mV at the end of the ramp (see Power-up). At ss_cold in mismatch sample 3 the model bench stops because tap 512 of its string block run lies 3.25 uV from the whole DAC's, against its own bound of 1 uV, which sits near the solver's error; the model's INL in that sample agrees within 0.0016 LSB. The string's own row is met when run by itself (run S, 0.029 LSB) but stops in sign-off before it simulates, because its bench has no supply.
+
+The buffer and the filter add an offset of -2.2 mV to +1.8 mV to the selected tap over the five mismatch samples at each corner (the buffer's input pair), and a gain error of -0.06 % to -0.10 % (mostly the filter's divider against the pin's 1 GOhm), as the codes bench measures them between the output and its own taps. The reference draws 0.98 uA from vref at tt.
+
 ## Curves
 
-The curves come from the CI run named under Characteristics (`make plots RUN=...` draws them from its run folder). They are simulated on the schematic of every analog block but caval_string, which is extracted from its layout, and on the routed caval_ctrl with the kit cells extracted.
+The curves come from run E (`make plots RUN=build/signoff/caval` in its clone draws them from its run folder). They are simulated on the schematic of every analog block but caval_string, which is extracted from its layout, and on the routed caval_ctrl with the kit cells extracted.
 
 ![DNL and INL against code for the sample with the worst INL](img/linearity.png)
 
