@@ -236,21 +236,24 @@ the CI run of commit 73af0cc, which has the same circuits and benches.
        and probes after every cell. The model loads its taps with the tree's measured
        junction currents, which move tap 512 by 39 uV to 154 uV.
      - model bench, which fails unless tap 512 of the block run, loaded by the model's
-       tree, equals tap 512 of its whole-DAC run within 1 uV. Single runs on commit
-       6957745 with samples 1 and 2 at each corner (schematic analog blocks, extracted
-       string): within 0.90 uV in all six, and the model's worst INL at the 32 codes
-       agrees with the transistors' within 0.0021 LSB to 0.0132 LSB against 0.15 LSB
-       (Error and noise model). A deck of ladder, string and tree gives the whole DAC's
-       taps within 0.01 uV, and the same deck solved with another matrix solver moves
-       them by 1.4 uV to 2.4 uV, so the 1 uV bound sits near the solver's own error.
+       tree, equals tap 512 of its whole-DAC run within 1 uV. In run E (3 samples at
+       each corner, schematic analog blocks, extracted string) the bound holds in eight
+       of nine runs (0.0 uV to 0.90 uV), and the model's worst INL at the 32 codes
+       agrees with the transistors' within 0.0008 LSB to 0.0132 LSB against 0.15 LSB.
+       At ss_cold in sample 3 tap 512 lies 3.25 uV off, so the run stops and the row
+       stands on the pending list, while its INL agrees within 0.0016 LSB. A deck of
+       ladder, string and tree gives the whole DAC's taps within 0.01 uV, and the same
+       deck solved with another matrix solver moves them by 1.4 uV to 2.4 uV, so the
+       1 uV bound sits near the solver's own error (Tap 512 of the string block run
+       against the whole DAC).
    * - D4
      - The sign-off count left out the string's configuration, the planted faults, the
        model, the logic and the flow.
      - high
      - One table in the README counts every run of both configurations from measured
        seconds, faults included.
-     - The README's table of benches. About 200 CPU-minutes unloaded against 150.
-       Open.
+     - The README's table of benches. Run E summed to about 450 CPU-minutes against
+       180, with ten runs over 10 minutes. Open, on the pending list as cost.
    * - D5
      - The logic would run in the caval top without junction areas or wire loads, and not
        as routed.
