@@ -102,8 +102,8 @@ The code register holds code 0, the lowest SiPM bias, from the moment the supply
 
 A host should power up as follows:
 
-1. Ramp vdd with vref present (any ramp from 1 us to 1 ms is covered).
-2. Run the clock for two periods once the supply is up, and wait for ready_sync to rise.
+1. Ramp vdd with vref present (ramps of 1 us and 1 ms are simulated).
+2. Run the clock in bursts of two periods until ready_sync reads high. ready rises within 1.5 us of the start of a 1 us ramp (run E: 0.97 us at ff_hot, 1.13 us at tt, 1.43 us at ss_cold) and 0.45 ms to 0.62 ms into a 1 ms ramp.
 3. Write the code with a burst of two periods, we high for the second edge.
 4. Allow 2 ms for the output to settle before the regulator's output is used.
 
