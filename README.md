@@ -97,7 +97,7 @@ caval_ctrl (rtl/caval_ctrl.sv) goes through the stock OpenROAD flow on sky130hd 
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/ that prints its figures as `name = number`. Every whole-DAC bench includes benches/include/dac.sp, which drives the code pins through 1 kOhm and loads the output with the regulator's pin (20 pF and 1 GOhm). The function and startup benches include benches/include/caval.sp instead, which drives caval's logic inputs through 1 kOhm with 1 ns edges and runs the clock only in bursts around each write. One vdd source feeds every vdd pin. Each bench checks that the bias is up, or for taps that the rail is up and the tree passes the held tap, before it measures. The rail, the bias, the buffer, the window ends and the tree's upper five levels carry start values for the operating point in their own cells. Each code bit has its own source, and the transient benches start at code 1023, so that no operating point needs gmin stepping. The taps, psrr, noise, loop and string benches solve their operating points to a reltol of 1e-6 and the codes bench to 1e-7. The transient benches use 1e-5 (settle, rewrite) or 1e-4 (function, startup) with steps of at most 20 us, which resolves their bands of 0.5 LSB and 2.5 mV (5 us in the 1 ms ramp of startup).
+Each bench is a plain ngspice deck under benches/ that prints its figures as `name = number`. Every whole-DAC bench includes benches/include/dac.sp, which drives the code pins through 1 kOhm and loads the output with the regulator's pin (20 pF and 1 GOhm). The function and startup benches include benches/include/caval.sp instead, which drives caval's logic inputs through 1 kOhm with 1 ns edges and runs the clock only in bursts around each write. One vdd source feeds every vdd pin. Each bench checks that the bias is up, or for taps that the rail is up and the tree passes the held tap, before it measures. The rail, the bias, the buffer, the window ends and the tree's upper five levels carry start values for the operating point in their own cells. Each code bit has its own source, and the transient benches start at code 1023 (the function bench with the flops of caval_ctrl held at one in its operating point), which leaves gmin stepping only in the operating points that the pending list names under convergence. The taps, psrr, noise, loop and string benches solve their operating points to a reltol of 1e-6 and the codes bench to 1e-7. The transient benches use 1e-5 (settle, rewrite) or 1e-4 (function, startup) with steps of at most 20 us, which resolves their bands of 0.5 LSB and 2.5 mV (5 us in the 1 ms ramp of startup).
 
 | Bench | Circuit | Analysis | Figures | Runs | CPU time |
 |---|---|---|---|---|---|
