@@ -9,12 +9,16 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 
 
-def instances(path, cell):
-    """Instance lines of a subcircuit netlist that call the cell, with continuations joined."""
+def lines(path):
+    """Words of each line of a netlist, with continuations joined."""
     if not path.exists():
         pytest.fail(f"{path} is missing; run make first")
-    text = re.sub(r"\n\+", " ", path.read_text())
-    return [line.split() for line in text.splitlines() if line.split() and line.split()[-1] == cell]
+    return [line.split() for line in re.sub(r"\n\+", " ", path.read_text()).splitlines() if line.split()]
+
+
+def instances(path, cell):
+    """Instance lines of a subcircuit netlist that call the cell."""
+    return [words for words in lines(path) if words[-1] == cell]
 
 
 def test_every_tree_cell_reaches_both_wells():
@@ -31,52 +35,42 @@ def test_core_ties_the_wells_to_the_window_ends():
     assert trees[0][-4:-1] == ["tap_1024_", "tap_0_", "vss"]
 
 
-def nodesets(text):
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    return re.findall(r"v\(([^)]+)\)", " ".join(line for line in lines if line.startswith(".nodeset")))
+def netlist(cell):
+    return ROOT / "spice/caval_dac.spice" if cell == "caval_dac" else BUILD / f"{cell}.spice"
 
 
-def ports(text, cell):
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
+def nodesets(cell):
+    return [node for words in lines(netlist(cell)) if words[0] == ".nodeset"
+            for node in re.findall(r"v\(([^)]+)\)", " ".join(words))]
+
+
+def ports(cell):
+    for words in lines(netlist(cell)):
         if words[:2] == [".subckt", cell]:
             return words[2:]
     pytest.fail(f"no subcircuit {cell}")
 
 
 def test_runs_from_rest_clear_every_start_value():
-    # instance path of each cell in the caval benches, and the file that instantiates it
-    paths = {"caval_bias": ["xbias"], "caval_core": ["xcore"], "caval_ota": ["xota"], "caval_rail": ["xrail"],
-             "caval_tree": ["xcore", "xtree"]}
-    parents = {"xbias": ROOT / "spice/caval_dac.spice", "xcore": ROOT / "spice/caval_dac.spice",
-               "xota": ROOT / "spice/caval_dac.spice", "xrail": ROOT / "spice/caval_dac.spice",
-               "xtree": BUILD / "caval_core.spice"}
-    holding = {netlist.stem for netlist in BUILD.glob("caval_*.spice") if nodesets(netlist.read_text())}
+    # instance path of each cell below caval_dac in the caval benches, and the cell of each level
+    paths = {"caval_dac": [], "caval_bias": ["xbias"], "caval_core": ["xcore"], "caval_ota": ["xota"],
+             "caval_rail": ["xrail"], "caval_tree": ["xcore", "xtree"]}
+    levels = {(): "caval_dac", ("xcore",): "caval_core"}
+    holding = {path.stem for path in BUILD.glob("caval_*.spice") if nodesets(path.stem)}
     assert holding <= set(paths), f"start values in {sorted(holding - set(paths))}"
 
     # follow each start value up through the ports to the net that holds it
     def net(path, cell, node):
-        text = (BUILD / f"{cell}.spice").read_text() if cell != "caval_dac" else (ROOT / "spice/caval_dac.spice").read_text()
-        if not path:
-            return ["xcaval", "xdac", node] if node not in ports(text, "caval_dac") else [node]
-        names = ports(text, cell)
+        names = ports(cell)
         if node not in names:
-            return ["xcaval", "xdac", *path, node]
-        parent = parents[path[-1]]
-        line = next(words for words in (l.split() for l in re.sub(r"\n\+", " ", parent.read_text()).splitlines())
-                    if words and words[0] == path[-1])
-        upper = line[1:1 + len(names)][names.index(node)]
-        above = "caval_dac" if parent.name == "caval_dac.spice" else parent.stem
-        return net(path[:-1], above, upper)
+            return ".".join(["xcaval", "xdac", *path, node])
+        if not path:
+            return node
+        parent = levels[tuple(path[:-1])]
+        line = next(words for words in lines(netlist(parent)) if words[0] == path[-1])
+        return net(path[:-1], parent, line[1 + names.index(node)])
 
-    expected = set()
-    for cell, path in paths.items():
-        netlist = BUILD / f"{cell}.spice"
-        if not netlist.exists():
-            pytest.fail(f"{netlist} is missing; run make first")
-        expected |= {".".join(net(path, cell, node)) for node in nodesets(netlist.read_text())}
-    expected |= {".".join(net([], "caval_dac", node))
-                 for node in nodesets((ROOT / "spice/caval_dac.spice").read_text())}
+    expected = {net(path, cell, node) for cell, path in paths.items() for node in nodesets(cell)}
 
     # every cell's start values, and only those, are cleared
     rest = (ROOT / "benches/include/rest.sp").read_text()
