@@ -98,7 +98,7 @@ The curves come from run E (`make plots RUN=build/signoff/caval` in its clone dr
 
 ## Power-up
 
-The code register holds code 0, the lowest SiPM bias, from the moment the supply rises, whatever state its flops wake in. caval_bias raises ready once its current is established, and until then ready clears the synchroniser and, through ready_sync, the register. The output climbs from zero through the post-filter to V(tap[0]) within about 1.5 ms of the supply ramp (the rail filter and the post-filter set the pace), and it stays below V(tap[0]) until the first accepted write, except at the slow, cold corner with a 1 ms ramp. There it passes V(tap[0]) by 17 mV (70 LSB) at the end of the ramp while the register holds code 0, and falls back to V(tap[0]) within about 0.7 ms. The power-on row is unmet there. The code buffers' supply (vsw) lags the supply in a slow ramp, so the tree passes a tap near the top of the window until vsw is up, and the buffer carries it into the filter. The cause is known and not yet mended. rst_n is not needed at power-up, and it can clear the code at any time.
+The code register holds code 0, the lowest SiPM bias, from the moment the supply rises, whatever state its flops wake in. caval_bias raises ready once its current is established, and until then ready clears the synchroniser and, through ready_sync, the register. The output climbs from zero through the post-filter to V(tap[0]) within about 1.5 ms of the supply ramp (the rail filter and the post-filter set the pace), and it stays below V(tap[0]) until the first accepted write, except at the slow, cold corner with a 1 ms ramp. There it passes V(tap[0]) by 17 mV (70 LSB) at the end of the ramp while the register holds code 0 (run E, schematic), and falls back to V(tap[0]) within about 0.7 ms. The power-on row is unmet there. The code buffers' supply (vsw) lags the supply in a slow ramp, so the tree passes a tap near the top of the window until vsw is up, and the buffer carries it into the filter. The cause is known and not yet mended. rst_n is not needed at power-up, and it can clear the code at any time.
 
 A host should power up as follows:
 

@@ -16,3 +16,5 @@ Single operating points of the function deck at tt (schematic with the extracted
 At ss_cold, with each bit on its own source, code 1023 converged in 24 iterations and code 512 in 27, but code 0 did not converge within 1,351 iterations (itl1 = 1000) and needed dynamic gmin stepping. There the buffer's tail sits at 0.240 V, and its start value was 0.4 V. With the tail's start value removed and those of the first stage kept, code 0 converged in 29 iterations. With every start value of the buffer at its code-0 solution (tail 0.24 V), or with none in the buffer at all, it still needed gmin stepping, so why the tail's start value hinders Newton there was not found.
 
 Fix: the buffer's tail has no start value, since it follows the input across the window. Every bit of the transient benches has its own source, and they start at code 1023. The settle bench steps from 1023 to 0 and back, the function bench writes 1023, 0 and 512 in that order, and the rewrite bench toggles from 1023 and ends at code 0. The startup bench starts from rest (`uic`), because its supply starts at zero and the cells' start values belong to a supply that is up.
+
+The function bench on caval first held rst_n low through its operating point, so that the register started cleared at code 0. At ss_cold that operating point needed dynamic gmin stepping again (build/signoff/top-function-ss, schematic, 661 s). The bench now holds every flop of caval_ctrl at one in its operating point (build/caval_ctrl_ones.ic), starts at code 1023 with ready_sync high and writes 1023, 0 and 512; at ss_cold it then converged directly (top-function-ss2, 387 s). In run E the same operating point at ff_hot still needed gmin stepping, which the pending list carries under convergence.
