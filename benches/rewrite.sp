@@ -72,6 +72,14 @@ echo "rewrite: $&points time points"
 let droop_mv = (v(xdac.vsw)[0] - vecmin(v(xdac.vsw))) * 1e3
 echo "vsw_droop_mv = $&droop_mv"
 
+* ready must stay latched through the droop, or the register would clear
+let ready_low = vecmin(v(ready))
+echo "rewrite: lowest ready $&ready_low V"
+if ready_low < 0.9 * v(vdd)[0]
+  echo "rewrite: error: ready fell during the writes"
+  quit
+end
+
 * The last point outside the band is read on a 1 us grid, interpolated linearly between the
 * solver's points, so the time resolves to 1 us whatever the step.
 linearize v(out)

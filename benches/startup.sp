@@ -16,17 +16,21 @@ vrst drive_rst_n 0 pwl(0 0 {ramp_us * 1e-6} {vdd})
 
 .param ramp = {ramp_us * 1e-6}
 .param early = {ramp + 100u}
+.param poll = {ramp + 750u}
 .param late = {ramp + 1.5m}
 .csparam ramp = {ramp}
 .csparam early = {early}
+.csparam poll = {poll}
 .csparam late = {late}
 
-* The first burst of two clock periods writes 512 at both edges, which must be ignored, because
-* the first edge raises only the synchroniser's first flop and the second releases the clear.
-* The second burst, 1.5 ms after the ramp when the output has settled at code 0, writes 512 at
-* its second edge like every write of the function bench.
+* The host clocks in bursts of two periods until ready_sync reads high, then writes. The first
+* burst writes 512 at both edges, which must be ignored, because the first edge raises only the
+* synchroniser's first flop and the second releases the clear. A poll burst follows, and the burst
+* 1.5 ms after the ramp, when the output has settled at code 0, writes 512 at its second edge
+* like every write of the function bench.
 vclk0 drive_clk clk1 pulse(0 {vdd} {early} 1n 1n 11.5n 25n 2)
-vclk1 clk1 0 pulse(0 {vdd} {late} 1n 1n 11.5n 25n 2)
+vclk2 clk1 clk2 pulse(0 {vdd} {poll} 1n 1n 11.5n 25n 2)
+vclk1 clk2 0 pulse(0 {vdd} {late} 1n 1n 11.5n 25n 2)
 vwe drive_we 0 pwl(0 0 {early - 12n} 0 {early - 11n} {vdd} {early + 38n} {vdd} {early + 39n} 0
 + {late + 13n} 0 {late + 14n} {vdd} {late + 38n} {vdd} {late + 39n} 0)
 vdata9 drive_data9 0 pwl(0 0 {early - 12n} 0 {early - 11n} {vdd})
@@ -74,7 +78,7 @@ if bias_end < 0.3
   quit
 end
 
-* ready edge, and ready_sync still low before the first burst and high after it
+* ready edge, and ready_sync still low before the first burst and high before the write
 meas tran ready_at when v(xcaval.ready)=0.9 rise=1
 let ready_us = ready_at * 1e6
 echo "ready_us = $&ready_us"
@@ -82,13 +86,13 @@ let before = early - 1u
 let after = late - 1u
 meas tran sync_before find v(ready_sync) at=$&before
 meas tran sync_after find v(ready_sync) at=$&after
-echo "startup: ready_sync $&sync_before V before the first burst, $&sync_after V after it"
+echo "startup: ready_sync $&sync_before V before the first burst, $&sync_after V before the write"
 if sync_before > 0.1 * supply
   echo "startup: error: ready_sync rose without a clock"
   quit
 end
 if sync_after < 0.9 * supply
-  echo "startup: error: ready_sync did not rise in the first burst"
+  echo "startup: error: ready_sync did not read high in a burst before the write"
   quit
 end
 

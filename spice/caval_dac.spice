@@ -21,8 +21,8 @@ xbuf9 code9 s9 sb9 vsw vss caval_codebuf
 xcore vref vss s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 tap caval_core
 
 * bias and unity-gain buffer
-xbias ibias ready vdd vss caval_bias
-xota tap buffer buffer ibias vdd vss caval_ota
+xbias ibias ready hold vsw vref vdd vss caval_bias
+xota tap buffer buffer ibias hold ready vdd vss caval_ota
 
 * post-filter
 xfilter buffer out vss caval_filter

@@ -7,8 +7,11 @@ E {}
 T {caval_bias} -400 -560 0 0 0.4 0.4 {}
 C {opin.sym} -400 -480 0 0 {name=p1 lab=ibias}
 C {opin.sym} -400 -450 0 0 {name=p2 lab=ready}
-C {iopin.sym} -400 -420 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -400 -390 0 0 {name=p4 lab=vss}
+C {opin.sym} -400 -420 0 0 {name=p5 lab=hold}
+C {ipin.sym} -400 -390 0 0 {name=p6 lab=vsw}
+C {ipin.sym} -400 -360 0 0 {name=p7 lab=vref}
+C {iopin.sym} -400 -330 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -400 -300 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MP1
 W=2
 L=4
@@ -244,7 +247,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -170 0 1 {name=l50 lab=ready_n}
+C {lab_pin.sym} 3020 -170 0 1 {name=l50 lab=hold}
 C {lab_pin.sym} 3020 -230 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 2980 -200 0 0 {name=l52 lab=sharp}
 C {lab_pin.sym} 3020 -200 0 1 {name=l53 lab=vdd}
@@ -262,8 +265,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 70 0 1 {name=l54 lab=ready_n}
-C {lab_pin.sym} 3020 130 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 3020 70 0 1 {name=l54 lab=hold}
+C {lab_pin.sym} 3020 130 0 1 {name=l55 lab=chain}
 C {lab_pin.sym} 2980 100 0 0 {name=l56 lab=sharp}
 C {lab_pin.sym} 3020 100 0 1 {name=l57 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -200 0 0 {name=MPI3
@@ -282,7 +285,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3620 -170 0 1 {name=l58 lab=ready}
 C {lab_pin.sym} 3620 -230 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 3580 -200 0 0 {name=l60 lab=ready_n}
+C {lab_pin.sym} 3580 -200 0 0 {name=l60 lab=hold}
 C {lab_pin.sym} 3620 -200 0 1 {name=l61 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 100 0 0 {name=MNI3
 W=1
@@ -300,8 +303,418 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3620 70 0 1 {name=l62 lab=ready}
 C {lab_pin.sym} 3620 130 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 3580 100 0 0 {name=l64 lab=ready_n}
+C {lab_pin.sym} 3580 100 0 0 {name=l64 lab=hold}
 C {lab_pin.sym} 3620 100 0 1 {name=l65 lab=vss}
+T {supply and reference check} 0 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MC5
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 670 0 1 {name=l901 lab=ctail}
+C {lab_pin.sym} 20 730 0 1 {name=l902 lab=vss}
+C {lab_pin.sym} -20 700 0 0 {name=l903 lab=diode}
+C {lab_pin.sym} 20 700 0 1 {name=l904 lab=vss}
+T {MN1 copy: 1 uA tail once the core runs} 110 680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MC2
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 670 0 1 {name=l905 lab=vdd}
+C {lab_pin.sym} 1220 730 0 1 {name=l906 lab=ctail}
+C {lab_pin.sym} 1180 700 0 0 {name=l907 lab=vref}
+C {lab_pin.sym} 1220 700 0 1 {name=l908 lab=vss}
+T {matches MC1} 1310 680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MC6
+W=0.5
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 870 0 1 {name=l909 lab=cmp}
+C {lab_pin.sym} 1220 930 0 1 {name=l910 lab=vss}
+C {lab_pin.sym} 1180 900 0 0 {name=l911 lab=diode}
+C {lab_pin.sym} 1220 900 0 1 {name=l912 lab=vss}
+T {half the tail: cmp rises only once MC1 takes more than half,
+and is pulled to vss whenever vsw is below vref or the supply is low} 1310 880 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MC1
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 670 0 1 {name=l905 lab=cmirror}
+C {lab_pin.sym} 620 730 0 1 {name=l906 lab=ctail}
+C {lab_pin.sym} 580 700 0 0 {name=l907 lab=vsw}
+C {lab_pin.sym} 620 700 0 1 {name=l908 lab=vss}
+T {pair: vsw against vref, 2/1 for a few mV of offset} 710 680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=MC3
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 620 470 0 1 {name=l913 lab=vdd}
+C {lab_pin.sym} 620 530 0 1 {name=l914 lab=cmirror}
+C {lab_pin.sym} 580 500 0 0 {name=l915 lab=cmirror}
+C {lab_pin.sym} 620 500 0 1 {name=l916 lab=vdd}
+T {lvt mirror load: leaves the pair 0.4 V at 1.4 V supply} 710 480 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=MC4
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 470 0 1 {name=l917 lab=vdd}
+C {lab_pin.sym} 1220 530 0 1 {name=l918 lab=cmp}
+C {lab_pin.sym} 1180 500 0 0 {name=l919 lab=cmirror}
+C {lab_pin.sym} 1220 500 0 1 {name=l920 lab=vdd}
+T {copies MC1's current into cmp} 1310 480 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 500 0 0 {name=MCP1
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 470 0 1 {name=l921 lab=vdd}
+C {lab_pin.sym} 1820 530 0 1 {name=l922 lab=ok_n}
+C {lab_pin.sym} 1780 500 0 0 {name=l923 lab=cmp}
+C {lab_pin.sym} 1820 500 0 1 {name=l924 lab=vdd}
+T {1/1: long gate limits crowbar current while cmp moves slowly} 1910 480 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=MCN1
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 670 0 1 {name=l925 lab=ok_n}
+C {lab_pin.sym} 1820 730 0 1 {name=l926 lab=vss}
+C {lab_pin.sym} 1780 700 0 0 {name=l927 lab=cmp}
+C {lab_pin.sym} 1820 700 0 1 {name=l928 lab=vss}
+T {1/1} 1910 680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 500 0 0 {name=MCP2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 470 0 1 {name=l929 lab=vdd}
+C {lab_pin.sym} 2420 530 0 1 {name=l930 lab=ok}
+C {lab_pin.sym} 2380 500 0 0 {name=l931 lab=ok_n}
+C {lab_pin.sym} 2420 500 0 1 {name=l932 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 700 0 0 {name=MCN2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 670 0 1 {name=l933 lab=ok}
+C {lab_pin.sym} 2420 730 0 1 {name=l934 lab=vss}
+C {lab_pin.sym} 2380 700 0 0 {name=l935 lab=ok_n}
+C {lab_pin.sym} 2420 700 0 1 {name=l936 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MR2
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 970 0 1 {name=l937 lab=vdd}
+C {lab_pin.sym} 20 1030 0 1 {name=l938 lab=refsense}
+C {lab_pin.sym} -20 1000 0 0 {name=l939 lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=l940 lab=vdd}
+T {0.42/20 weak pull-up, about 0.5 uA at tt} 110 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MR1
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1170 0 1 {name=l941 lab=refsense}
+C {lab_pin.sym} 20 1230 0 1 {name=l942 lab=vss}
+C {lab_pin.sym} -20 1200 0 0 {name=l943 lab=vref}
+C {lab_pin.sym} 20 1200 0 1 {name=l944 lab=vss}
+T {1/4: pulls refsense low once vref is above about Vt + 0.1 V} 110 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MRP
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 970 0 1 {name=l945 lab=vdd}
+C {lab_pin.sym} 620 1030 0 1 {name=l946 lab=refok}
+C {lab_pin.sym} 580 1000 0 0 {name=l947 lab=refsense}
+C {lab_pin.sym} 620 1000 0 1 {name=l948 lab=vdd}
+T {1/1 against crowbar current} 710 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MRN
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1170 0 1 {name=l949 lab=refok}
+C {lab_pin.sym} 620 1230 0 1 {name=l950 lab=vss}
+C {lab_pin.sym} 580 1200 0 0 {name=l951 lab=refsense}
+C {lab_pin.sym} 620 1200 0 1 {name=l952 lab=vss}
+T {ready latches once the core runs, vref is present and vsw is above vref,
+and falls only with the core or vref: hold = NOT(sharp AND refok AND (ok OR ready))} 1200 900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNA0
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1170 0 1 {name=l953 lab=chain}
+C {lab_pin.sym} 1220 1230 0 1 {name=l954 lab=arm}
+C {lab_pin.sym} 1180 1200 0 0 {name=l955 lab=refok}
+C {lab_pin.sym} 1220 1200 0 1 {name=l956 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MNA1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 1170 0 1 {name=l957 lab=arm}
+C {lab_pin.sym} 1820 1230 0 1 {name=l958 lab=vss}
+C {lab_pin.sym} 1780 1200 0 0 {name=l959 lab=ok}
+C {lab_pin.sym} 1820 1200 0 1 {name=l960 lab=vss}
+T {sets the latch} 1910 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MNA2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 1170 0 1 {name=l961 lab=arm}
+C {lab_pin.sym} 2420 1230 0 1 {name=l962 lab=vss}
+C {lab_pin.sym} 2380 1200 0 0 {name=l963 lab=ready}
+C {lab_pin.sym} 2420 1200 0 1 {name=l964 lab=vss}
+T {holds it} 2510 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MPA0
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 970 0 1 {name=l965 lab=vdd}
+C {lab_pin.sym} 1220 1030 0 1 {name=l966 lab=hold}
+C {lab_pin.sym} 1180 1000 0 0 {name=l967 lab=refok}
+C {lab_pin.sym} 1220 1000 0 1 {name=l968 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=MPA1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 970 0 1 {name=l969 lab=vdd}
+C {lab_pin.sym} 1820 1030 0 1 {name=l970 lab=set}
+C {lab_pin.sym} 1780 1000 0 0 {name=l971 lab=ok}
+C {lab_pin.sym} 1820 1000 0 1 {name=l972 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=MPA2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 970 0 1 {name=l973 lab=set}
+C {lab_pin.sym} 2420 1030 0 1 {name=l974 lab=hold}
+C {lab_pin.sym} 2380 1000 0 0 {name=l975 lab=ready}
+C {lab_pin.sym} 2420 1000 0 1 {name=l976 lab=vdd}
+T {rail bypass: vsw follows vdd until ready} 3000 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 600 0 0 {name=MPB
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 570 0 1 {name=l977 lab=vdd}
+C {lab_pin.sym} 3020 630 0 1 {name=l978 lab=vsw}
+C {lab_pin.sym} 2980 600 0 0 {name=l979 lab=ready}
+C {lab_pin.sym} 3020 600 0 1 {name=l980 lab=vdd}
+T {hvt 1/1: tens of uA charge the 500 pF reservoir at ss_cold,
+and off it leaks far below the 9.6 MOhm filter resistor at ff_hot} 3110 580 0 0 0.18 0.18 {}
+C {capa.sym} 240 700 0 0 {name=CW7 m=1 value=20f}
+C {lab_pin.sym} 240 670 0 1 {name=l981 lab=hold}
+C {lab_pin.sym} 240 730 0 1 {name=l982 lab=vss}
+C {capa.sym} 330 700 0 0 {name=CW8 m=1 value=10f}
+C {lab_pin.sym} 330 670 0 1 {name=l983 lab=cmp}
+C {lab_pin.sym} 330 730 0 1 {name=l984 lab=vss}
+C {capa.sym} 420 700 0 0 {name=CW9 m=1 value=10f}
+C {lab_pin.sym} 420 670 0 1 {name=l985 lab=refsense}
+C {lab_pin.sym} 420 730 0 1 {name=l986 lab=vss}
+C {capa.sym} 510 700 0 0 {name=CW10 m=1 value=10f}
+C {lab_pin.sym} 510 670 0 1 {name=l987 lab=ok}
+C {lab_pin.sym} 510 730 0 1 {name=l988 lab=vss}
 T {estimated wire loads} -600 620 0 0 0.25 0.25 {}
 C {capa.sym} -300 700 0 0 {name=CW1 m=1 value=20f}
 C {lab_pin.sym} -300 670 0 1 {name=l66 lab=gate}

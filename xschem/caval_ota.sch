@@ -9,8 +9,10 @@ C {ipin.sym} -400 -480 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -450 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -420 0 0 {name=p3 lab=out}
 C {ipin.sym} -400 -390 0 0 {name=p4 lab=ibias}
-C {iopin.sym} -400 -360 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -330 0 0 {name=p6 lab=vss}
+C {ipin.sym} -400 -360 0 0 {name=p7 lab=hold}
+C {ipin.sym} -400 -330 0 0 {name=p8 lab=ready}
+C {iopin.sym} -400 -300 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -400 -270 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -400 300 0 0 {name=M0
 W=8
 L=4
@@ -190,6 +192,64 @@ C {lab_pin.sym} 1000 90 0 1 {name=l41 lab=zero}
 C {lab_pin.sym} 1000 150 0 1 {name=l42 lab=out}
 T {4.1 pF, 45 x 45 um: GBW gm1/Cc 3.4 MHz at tt, 2.6 MHz at ss_cold
 bottom plate on out} 1090 100 0 0 0.18 0.18 {}
+T {power-up hold, off in operation} 0 900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MH1
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1070 0 1 {name=l989 lab=nbias}
+C {lab_pin.sym} 20 1130 0 1 {name=l990 lab=vss}
+C {lab_pin.sym} -20 1100 0 0 {name=l991 lab=hold}
+C {lab_pin.sym} 20 1100 0 1 {name=l992 lab=vss}
+T {turns the tail and M7 off while held} 110 1080 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MH3
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 970 0 1 {name=l993 lab=vdd}
+C {lab_pin.sym} 620 1030 0 1 {name=l994 lab=first}
+C {lab_pin.sym} 580 1000 0 0 {name=l995 lab=ready}
+C {lab_pin.sym} 620 1000 0 1 {name=l996 lab=vdd}
+T {keeps M6 off while held} 710 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=MH2
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1070 0 1 {name=l997 lab=out}
+C {lab_pin.sym} 1220 1130 0 1 {name=l998 lab=vss}
+C {lab_pin.sym} 1180 1100 0 0 {name=l999 lab=hold}
+C {lab_pin.sym} 1220 1100 0 1 {name=l1000 lab=vss}
+T {holds the buffer, and through Rf the output, at vss} 1310 1080 0 0 0.18 0.18 {}
 T {estimated wire loads} -600 620 0 0 0.25 0.25 {}
 C {capa.sym} -300 700 0 0 {name=CW1 m=1 value=20f}
 C {lab_pin.sym} -300 670 0 1 {name=l43 lab=first}

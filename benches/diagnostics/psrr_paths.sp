@@ -48,8 +48,8 @@ xbuf7 code7 s7 sb7 vsw 0 caval_codebuf
 xbuf8 code8 s8 sb8 vsw 0 caval_codebuf
 xbuf9 code9 s9 sb9 vsw 0 caval_codebuf
 xcore vref 0 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 tap caval_core
-xbias ibias ready vddbias 0 caval_bias
-xota tap buffer buffer ibias vddota 0 caval_ota
+xbias ibias ready hold vsw vref vddbias 0 caval_bias
+xota tap buffer buffer ibias hold ready vddota 0 caval_ota
 xfilter buffer out 0 caval_filter
 cwtap tap 0 50f
 cwbias ibias 0 50f
