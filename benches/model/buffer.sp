@@ -26,13 +26,16 @@ rpin out 0 1g
 vdd vdd 0 {vdd}
 vposition position 0 0
 bsource source 0 v = {window_low} + ({window_high} - {window_low}) * v(position) / 16
-vinput source input dc 0 ac 1
+vinput source path dc 0 ac 1
 
-* start the buffer and the filter at mid-window, as caval_dac does
-.nodeset v(buffer)=0.875 v(out)=0.875
+* The input reaches the buffer through a resistance like the tree's path and starts at
+* mid-window with the buffer, as the tree's output does in caval_dac. Driven straight from the
+* source, the input starts up to 125 mV from the buffer and needs gmin stepping at ss_cold.
+rpath path input 10k
+.nodeset v(input)=0.875 v(buffer)=0.875 v(out)=0.875
 
 .control
-save v(source) v(buffer) v(out) v(ready) v(ibias) v(vdd) i(vinput)
+save v(input) v(buffer) v(out) v(ready) v(ibias) v(vdd) i(vinput)
 
 * transfer across the window
 dc vposition 0 16 1
@@ -57,7 +60,7 @@ end
 
 * input, buffer, output and input current at each point
 let input_current = i(vinput)
-setscale v(source)
+setscale v(input)
 set wr_singlescale
 wrdata buffer.txt v(buffer) v(out) input_current
 echo "buffer: wrote 17 points"
