@@ -86,12 +86,12 @@ crossings: netlists layout flow
 	  -j $(SIGNOFF_JOBS) --out build/signoff/crossings-startup
 	cat build/signoff/crossings/spec/table.md build/signoff/crossings-startup/spec/table.md
 
-# model bench at the three corners with two samples each, then the model's figures, outside CI
+# codes bench at the three corners with two samples each, then the model's figures, outside CI
 MODEL_RUN := build/signoff/model
 model: netlists layout
-	signoff sim signoff/caval.toml model --corner tt,ss_cold,ff_hot --samples 2 -j 2 --out $(MODEL_RUN)
+	signoff sim signoff/caval.toml codes --corner tt,ss_cold,ff_hot --samples 2 -j 2 --out $(MODEL_RUN)
 	python3 -m caval_model.report $(MODEL_RUN) --layout build/layout --out doc/model.md \
-	  --run-name "Run M is \`make model\` on commit $$(git describe --always --dirty): the model bench at tt, ss_cold and ff_hot with mismatch samples 1 and 2, in $(MODEL_RUN)."
+	  --run-name "Run M is \`make model\` on commit $$(git describe --always --dirty): the codes bench at tt, ss_cold and ff_hot with mismatch samples 1 and 2, in $(MODEL_RUN)."
 
 # what CI runs: the unit tests, both sign-offs whole, then the open items
 test: netlists layout flow

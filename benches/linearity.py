@@ -104,8 +104,8 @@ def added_figures(table):
     return {
         "dnl_added_lsb": np.abs(out_dnl - tap_dnl).max(),
         "inl_added_lsb": np.abs(out_inl - tap_inl).max(),
-        "offset_mv": (out[0] - tap[0]) * 1e3,
-        "gain_error_pct": ((out[1023] - out[0]) / (tap[1023] - tap[0]) - 1) * 100,
+        "added_offset_mv": (out[0] - tap[0]) * 1e3,
+        "added_gain_error_pct": ((out[1023] - out[0]) / (tap[1023] - tap[0]) - 1) * 100,
     }
 
 

@@ -13,11 +13,14 @@ LSB = 0.25 / 1024
 class Model:
     """Output of the DAC at each code from one set of block parameters."""
 
-    def __init__(self, parameters, added=0.0):
-        """added: resistance in each unit's step beyond the block run's, such as the drawn jumps."""
+    def __init__(self, parameters, added=0.0, tub=0.0):
+        """added: resistance in each unit's step beyond the block run's, such as the drawn jumps.
+        tub: current in A from the tree's deep n-well on tap 1024 into its p-well on tap 0.
+        """
         self.parameters = parameters
         self.units = parameters.units + added
         self.bottom, self.top = parameters.ends
+        self.tub = tub
 
     @cached_property
     def levels(self):
@@ -29,10 +32,12 @@ class Model:
         return string.transfer(self.units, self.bottom, self.top)
 
     def drawn(self, code):
-        """Currents drawn from taps 0..1024 by the tree's junctions and the buffer's input."""
+        """Currents drawn from taps 0..1024 by the tree's junctions and tub, and the buffer's input."""
         p = self.parameters
         currents = tree.leakage_drawn(code, self.levels, p.leakage("signal"), p.leakage("nwell"), p.leakage("pwell"))
         currents[code] += p.input_current(self.levels[code])
+        currents[-1] += self.tub
+        currents[0] -= self.tub
         return currents
 
     def taps(self, code):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, dac, linearity, noise, spread, string, wiring
+from . import blocks, dac, linearity, noise, spread, string, tub, wiring
 from .runs import RunError, run_temperature
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -18,15 +18,15 @@ NOMINAL_UNIT = 243.0
 
 
 def samples(roots):
-    """Run folders of the model bench by corner, sample order."""
+    """Run folders of the codes bench by corner, sample order."""
     found = {}
     for root in roots:
-        for folder in sorted(Path(root).glob("spec/model/*_sample_*")):
+        for folder in sorted(Path(root).glob("spec/codes/*_sample_*")):
             corner, number = re.fullmatch(r"(.+)_sample_(\d+)", folder.name).groups()
             found.setdefault(corner, []).append((int(number), folder, root))
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
-        raise RunError(f"no model bench run at {', '.join(missing)} under {', '.join(map(str, roots))}")
+        raise RunError(f"no codes bench run at {', '.join(missing)} under {', '.join(map(str, roots))}")
     return {corner: sorted(found[corner]) for corner in CORNERS}
 
 
@@ -52,7 +52,9 @@ def corner_figures(folder, jumps):
     parameters = blocks.read(folder, run_temperature(folder))
     unit = parameters.units[:-1].mean()
     jumped = wiring.chain(unit, jumps) - unit
-    model = dac.Model(parameters, jumped)
+    low, high = parameters.window
+    bare = dac.Model(parameters, jumped)
+    model = dac.Model(parameters, jumped, tub.leakage(parameters.temperature, high - low))
     codes = np.arange(1024)
     output = model.output(codes)
     offset, gain = model.offset_and_gain()
@@ -83,8 +85,9 @@ def corner_figures(folder, jumps):
         "noise_uv": model.noise() * 1e6,
         "white_nv": model.buffer_noise[0] * 1e9,
         "flicker_nv": model.buffer_noise[1] * 1e9,
-        "well_na": model.drawn(512)[-1] * 1e9,
-        "shift_uv": np.abs(model.taps(512) - model.levels).max() * 1e6,
+        "well_na": bare.drawn(512)[-1] * 1e9,
+        "tub_na": model.tub * 1e9,
+        "shift_uv": np.abs(bare.taps(512) - bare.levels).max() * 1e6,
         "noise_run_uv": noise.rms(parameters.noise[:, 0], parameters.noise[:, 2] ** 2) * 1e6,
         "model_noise_run_uv": noise.rms(parameters.noise[:, 0], noise.pin_density(
             parameters.noise[:, 0], noise.amplifier(parameters.noise[:, 0], *model.buffer_noise),
@@ -107,29 +110,30 @@ def write(roots, layout, run_name):
     # header and parameters
     add("# Error and noise model")
     add("")
-    add("This page is written by caval_model/report.py, which `make model` runs after the model bench. Every figure on it comes from the model, "
-        "the Python package caval_model, whose parameters come from the block runs of the model bench. "
+    add("This page is written by caval_model/report.py, which `make model` runs after the codes bench. Every figure on it comes from the model, "
+        "the Python package caval_model, whose parameters come from the block runs of the codes bench. "
         f"{run_name} The block runs hold the extracted caval_string and the schematics of every other cell. "
-        "Where a table gives one sample, its parameters are those of sample 1 of the model bench at that corner "
+        "Where a table gives one sample, its parameters are those of sample 1 of the codes bench at that corner "
         "(folder named in the last column).")
     add("")
     add("The model follows the datasheet's transfer function. The string's taps come from the unit values and the "
         "ladder's ends. The tree draws its junction currents from every tap, in proportion to the diffusions that "
         "each tap reaches through conducting switches, and feeds them from its n-well on tap 1024 to its p-well on "
         "tap 0. The selected tap passes the tree's path resistance, the buffer adds its measured offset and gain, "
-        "and R_f divides against the pin's 1 GOhm. Noise densities of the string's Thevenin resistance, the tree "
+        "and R_f divides against the pin's 1 GOhm. The tub's leakage from the deep n-well on tap 1024 into the p-well on "
+        "tap 0 is added as an estimate (below). Noise densities of the string's Thevenin resistance, the tree "
         "path and the buffer pass the filter, and R_f adds its own kT/C on the filter and pin capacitance.")
     add("")
     add("## Parameters from the block runs")
     add("")
     add("| Corner | Unit, Ohm | Unit sigma, % | Thevenin at 512, kOhm | Path at 512, kOhm | Tree's n-well current, nA | "
-        "Tap shift by the tree, worst, uV | Buffer offset, mV | R_f, kOhm | C on the pin, pF | Buffer white, nV/rtHz | "
-        "Buffer flicker at 1 Hz, nV/rtHz | Noise block run at the pin, run and model, uV | Run folder |")
-    add("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+        "Tap shift by the tree, worst, uV | Tub leakage, estimate, nA | Buffer offset, mV | R_f, kOhm | C on the pin, pF | "
+        "Buffer white, nV/rtHz | Buffer flicker at 1 Hz, nV/rtHz | Noise block run at the pin, run and model, uV | Run folder |")
+    add("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     for corner in CORNERS:
         f = first[corner]
         add(f"| {corner} | {f['unit']:.1f} | {f['sigma'] * 100:.3f} | {f['thevenin_kohm']:.0f} | {f['path_kohm']:.1f} | "
-            f"{f['well_na']:.3f} | {f['shift_uv']:.0f} | {f['buffer_offset_mv']:.3f} | {f['filter_kohm']:.0f} | "
+            f"{f['well_na']:.3f} | {f['shift_uv']:.0f} | {f['tub_na']:.2g} | {f['buffer_offset_mv']:.3f} | {f['filter_kohm']:.0f} | "
             f"{f['capacitance_pf']:.1f} | {f['white_nv']:.1f} | {f['flicker_nv']:.0f} | "
             f"{f['noise_run_uv']:.2f}, {f['model_noise_run_uv']:.2f} | {runs[corner][0][1]} |")
     add("")
@@ -139,27 +143,38 @@ def write(roots, layout, run_name):
         "drives the buffer from a noiseless source, and the model of the same circuit (the buffer's fitted "
         "densities through the filter, and R_f's own noise) is set beside it.")
     add("")
+    add("The tub's leakage is an estimate, not simulated. The kit's pw2dn diode model breaks current balance in "
+        "ngspice, so the whole-DAC runs hold the tub as capacitors only. The model takes the diode's saturation "
+        f"currents and temperature law from the kit's card over an estimated tub of {tub.AREA:,.0f} um2 and "
+        f"{tub.EDGE:,.0f} um of edge (9 um2 and 6 um in each of the 1,023 cells, as caval_mux2 carries its "
+        "capacitors), reverse biased by the window. The current bypasses the string, so it moves the window's "
+        "ends and bows no tap. It is added to the offset and gain below, and left out where the model is compared "
+        "with the transistors.")
+    add("")
 
     # agreement
     add("## Model against the transistors")
     add("")
-    add("The model bench prints these figures in each run. The transistors' INL is that of the whole DAC's "
-        "output at the 32 codes of the codes bench, the model's that of its own output at the same codes, both "
-        "with the endpoint fit over those codes. Tap 512 compares the string block run, loaded by the model's "
-        "tree, with the whole DAC at code 512. The row model_agreement holds the difference to 0.15 LSB.")
+    add("The codes bench prints these figures in each run. The transistors' INL is that of the whole DAC's "
+        "output at the 32 codes of its sweep, the model's that of its own output at the same codes, both "
+        "with the endpoint fit over those codes. The tree's loading is what the model adds to the string block "
+        "run's taps. The model's taps, so loaded, are compared with the whole DAC's at the 32 codes, and the bench "
+        "withholds the difference of INL where one lies more than 10 uV away, because the string block run then "
+        "drew other units. The row model_agreement holds the difference to 0.15 LSB.")
     add("")
     add("| Corner | Sample | Model INL, LSB | Transistor INL, LSB | Difference, LSB | String alone, LSB | "
-        "Tap 512, block alone, uV | Tap 512 with the model's tree, uV | Run folder |")
+        "Tree's loading on the taps, worst, uV | Taps against the whole DAC, worst, uV | Run folder |")
     add("|---|---|---|---|---|---|---|---|---|")
     for corner in CORNERS:
         for number, folder, _ in runs[corner]:
             p = printed(folder)
-            if "inl_agreement_lsb" not in p:
+            if "model_inl_lsb" not in p:
                 add(f"| {corner} | {number} | | | not finished | | | | {folder} |")
                 continue
+            difference = f"{p['inl_agreement_lsb']:.4f}" if "inl_agreement_lsb" in p else "withheld"
             add(f"| {corner} | {number} | {p['model_inl_lsb']:.4f} | {p['transistor_inl_lsb']:.4f} | "
-                f"{p['inl_agreement_lsb']:.4f} | {p['string_inl_lsb']:.4f} | {p['tap512_block_difference_uv']:.2f} | "
-                f"{p['tap512_difference_uv']:.3f} | {folder} |")
+                f"{difference} | {p['string_inl_lsb']:.4f} | {p['leakage_shift_uv']:.1f} | "
+                f"{p['tap_difference_uv']:.2f} | {folder} |")
     add("")
 
     # yield
@@ -199,7 +214,7 @@ def write(roots, layout, run_name):
         dnl, inl = figures_of_units(wiring.chain(unit, jumps, corner))
         add(f"| {label} | {resistance:.2f} | {unit:.0f} | {dnl:.4f} | {inl:.4f} |")
     add("")
-    add("The extraction used in sign-off holds capacitance only, so the whole-DAC runs and the model bench leave "
+    add("The extraction used in sign-off holds capacitance only, so the whole-DAC runs and the codes bench leave "
         "the jumps out. The yield above adds them.")
     add("")
 
@@ -210,7 +225,7 @@ def write(roots, layout, run_name):
         "1023 x 244.14 uV, both untrimmed and with the R_f divider on the pin. The error after calibration is the "
         "worst INL over all 1,024 codes in volts, which is what remains once the regulator's current monitor has "
         "trimmed offset and gain. At the SiPM every error and the noise are multiplied by the regulator's gain. "
-        "The string's taps hold the drawn jumps at nominal sheet resistance. "
+        "The string's taps hold the drawn jumps at nominal sheet resistance and the tub's estimated leakage. "
         "The buffer's mismatch in the block run is not the whole DAC's, because the tree precedes the buffer in "
         "caval_dac and the buffer's block deck leaves the tree out, so the offset of each sample is the buffer's "
         "own draw.")
@@ -236,8 +251,8 @@ def write(roots, layout, run_name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the model's datasheet figures from model bench runs.")
-    parser.add_argument("runs", nargs="+", help="signoff output folders of the model bench")
+    parser = argparse.ArgumentParser(description="Write the model's datasheet figures from codes bench runs.")
+    parser.add_argument("runs", nargs="+", help="signoff output folders of the codes bench")
     parser.add_argument("--layout", default="build/layout", help="folder of the placement and jump report")
     parser.add_argument("--run-name", default="", help="sentence that names the run")
     parser.add_argument("--out", default="doc/model.md")

@@ -126,7 +126,7 @@ def powerup(root, out):
 
 def model_yield(root, out):
     figure, axis = plt.subplots(figsize=SIZE)
-    for key, path in runs(root, "model", "string.txt").items():
+    for key, path in runs(root, "codes", "string.txt").items():
         if not key.endswith("_sample_1"):
             continue
         try:

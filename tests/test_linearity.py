@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
-from linearity import CODES, TAPS, added_figures, tap_figures  # noqa: E402
+from linearity import CODES, TAPS, BadInput, added_figures, tap_figures  # noqa: E402
 
 LSB = 0.25 / 1024
 TAP0 = 0.75
@@ -30,12 +30,6 @@ def bow(amplitude):
 
 def write_taps(path, voltage, order=TAPS):
     path.write_text("".join(f"{k} {voltage[k]:.15e}\n" for k in order))
-    return path
-
-
-def write_codes(path, tap, out, order=CODES):
-    lines = (f"{c} {tap[c]:.15e} {out[c]:.15e}\n" for c in order)
-    path.write_text("".join(lines))
     return path
 
 
@@ -163,23 +157,18 @@ def test_range_ends():
     assert result["tap1024_v"] == pytest.approx(1.0 + 5 * LSB, abs=1e-12)
 
 
-# check the codes post
+# check the added linearity
 
-def test_gain_and_offset_add_nothing(tmp_path):
+def test_gain_and_offset_add_nothing():
     tap = ladder(bow(0.7) + np.random.default_rng(5).normal(0, 0.1, TAPS.size))
     offset, gain = -2e-3, 0.997
     out = tap[0] + offset + gain * (tap - tap[0])
-    ascending = run("codes", directory=write_codes(tmp_path / "codes.txt", tap, out).parent)
-    descending = run("codes", write_codes(tmp_path / "down.txt", tap, out, CODES[::-1]))
-    assert ascending.stdout == descending.stdout
-    assert "read 32 codes from" in ascending.stderr
-
-    result = figures(ascending)
+    result = added_figures(code_table(tap, out))
     assert result["dnl_added_lsb"] == pytest.approx(0, abs=1e-9)
     assert result["inl_added_lsb"] == pytest.approx(0, abs=1e-9)
-    assert result["offset_mv"] == pytest.approx(-2.0, abs=1e-9)
-    assert result["gain_error_pct"] == pytest.approx(-0.3, abs=1e-9)
-    assert set(result) == {"dnl_added_lsb", "inl_added_lsb", "offset_mv", "gain_error_pct"}
+    assert result["added_offset_mv"] == pytest.approx(-2.0, abs=1e-9)
+    assert result["added_gain_error_pct"] == pytest.approx(-0.3, abs=1e-9)
+    assert set(result) == {"dnl_added_lsb", "inl_added_lsb", "added_offset_mv", "added_gain_error_pct"}
 
 
 @pytest.mark.parametrize("first, second", [(0.05, -0.08), (-0.08, 0.05), (0.08, -0.05), (-0.05, 0.08)])
@@ -191,8 +180,8 @@ def test_known_added_error(first, second):
     result = added_figures(code_table(tap, out))
     assert result["inl_added_lsb"] == pytest.approx(0.08, abs=1e-9)
     assert result["dnl_added_lsb"] == pytest.approx(0.08, abs=1e-9)
-    assert result["offset_mv"] == pytest.approx(1.0, abs=1e-9)
-    assert result["gain_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert result["added_offset_mv"] == pytest.approx(1.0, abs=1e-9)
+    assert result["added_gain_error_pct"] == pytest.approx(0, abs=1e-9)
 
 
 def test_added_error_one_code():
@@ -208,8 +197,8 @@ def test_gain_sign():
     tap = ladder()
     out = tap[0] + 1.02 * (tap - tap[0])
     result = added_figures(code_table(tap, out))
-    assert result["gain_error_pct"] == pytest.approx(2.0, abs=1e-9)
-    assert result["offset_mv"] == pytest.approx(0, abs=1e-12)
+    assert result["added_gain_error_pct"] == pytest.approx(2.0, abs=1e-9)
+    assert result["added_offset_mv"] == pytest.approx(0, abs=1e-12)
 
 
 # reject bad input
@@ -239,25 +228,10 @@ def test_taps_garbled(case, message):
     assert_fails(run("taps", CASES / case), message)
 
 
-@pytest.mark.parametrize("case, message", [
-    ("empty.txt", "is empty"),
-    ("garbage.bin", "cannot read"),
-    ("codes_fields.txt", "codes_fields.txt:2: 2 fields, expected 3"),
-    ("codes_text.txt", "'x' is not a number"),
-    ("codes_huge.txt", "'1e999' is not finite"),
-    ("codes_fraction.txt", "code '63.2' is not an integer"),
-    ("codes_repeat.txt", "codes_repeat.txt:3: code 63 repeats line 2"),
-    ("codes_unexpected.txt", "unexpected code 65"),
-])
-def test_codes_garbled(case, message):
-    assert_fails(run("codes", CASES / case), message)
-
-
-@pytest.mark.parametrize("script", ["taps", "codes"])
-def test_missing_file(script, tmp_path):
-    assert_fails(run(script, directory=tmp_path), f"cannot read {tmp_path / script}.txt")
-    assert_fails(run(script, tmp_path / "none.txt"), "cannot read")
-    assert_fails(run(script), "SIGNOFF_DIR is not set")
+def test_missing_file(tmp_path):
+    assert_fails(run("taps", directory=tmp_path), f"cannot read {tmp_path / 'taps'}.txt")
+    assert_fails(run("taps", tmp_path / "none.txt"), "cannot read")
+    assert_fails(run("taps"), "SIGNOFF_DIR is not set")
 
 
 def test_missing_tap(tmp_path):
@@ -265,12 +239,6 @@ def test_missing_tap(tmp_path):
     assert_fails(run("taps", directory=tmp_path), "1 taps missing, first 777")
     path = write_taps(tmp_path / "taps.txt", ladder(), TAPS[:1024])
     assert_fails(run("taps", path), "1 taps missing, first 1024")
-
-
-def test_missing_code(tmp_path):
-    tap = ladder()
-    write_codes(tmp_path / "codes.txt", tap, tap, np.delete(CODES, 5))
-    assert_fails(run("codes", directory=tmp_path), f"1 codes missing, first {CODES[5]}")
 
 
 @pytest.mark.parametrize("voltage, message", [
@@ -282,12 +250,12 @@ def test_tap_span(tmp_path, voltage, message):
 
 
 @pytest.mark.parametrize("name", ["tap", "output"])
-def test_code_span(tmp_path, name):
+def test_code_span(name):
     tap = ladder()
     flat = np.full(TAPS.size, 0.9)
     tap, out = (flat, tap) if name == "tap" else (tap, flat)
-    path = write_codes(tmp_path / "codes.txt", tap, out)
-    assert_fails(run("codes", path), f"{name} at code 1023 (0.9 V) is not above code 0 (0.9 V)")
+    with pytest.raises(BadInput, match=rf"{name} at code 1023 \(0.9 V\) is not above code 0 \(0.9 V\)"):
+        added_figures(code_table(tap, out))
 
 
 def test_extra_argument(tmp_path):

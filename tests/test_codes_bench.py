@@ -1,4 +1,4 @@
-# Model bench tests on written block runs
+# Codes bench tests on written block runs
 
 import os
 import shutil
@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from caval_model import blocks, dac, linearity, noise, tree  # noqa: E402
+from caval_model import blocks, dac, linearity, noise, tree, tub  # noqa: E402
 
 LSB = 0.25 / 1024
 LOW = 0.75
@@ -33,7 +33,7 @@ def write(path, rows):
     path.write_text("".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows))
 
 
-def write_run(folder, amplitude=0.3, offset=1e-3, conductance=0.0, tap512_error=0.0):
+def write_run(folder, amplitude=0.3, offset=1e-3, conductance=0.0, tap_shift=None):
     """Block runs and a whole DAC that the model must reproduce exactly, leakage aside."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text("* written by the test\n.temp 27\n")
@@ -59,18 +59,19 @@ def write_run(folder, amplitude=0.3, offset=1e-3, conductance=0.0, tap512_error=
 
     # whole DAC: the model's own taps, so only the leakage equations are under test
     model = dac.Model(blocks.read(folder, 27.0))
+    shift = np.zeros(len(linearity.CODES)) if tap_shift is None else tap_shift
     rows = []
-    for code in linearity.CODES:
-        loaded = model.taps(code)
+    for code, error in zip(linearity.CODES, shift):
+        loaded = model.taps(code) + error
         buffered = loaded[code] + offset
-        rows.append((code, loaded[code], buffered, buffered * divider, loaded[512] + tap512_error, loaded[1024]))
+        rows.append((code, loaded[code], buffered, buffered * divider, loaded[512], loaded[1024]))
     write(folder / "dac.txt", rows[::-1])
     return folder
 
 
 def run(*arguments):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    return subprocess.run([sys.executable, "benches/model.py", *map(str, arguments)],
+    return subprocess.run([sys.executable, "benches/codes.py", *map(str, arguments)],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
@@ -95,15 +96,32 @@ def test_known_run(tmp_path, amplitude):
     assert result["model_inl_lsb"] == pytest.approx(expected, abs=1e-9)
     assert result["transistor_inl_lsb"] == pytest.approx(expected, abs=1e-9)
     assert result["string_inl_lsb"] == pytest.approx(expected, abs=1e-9)
-    assert result["tap512_difference_uv"] == pytest.approx(0, abs=1e-6)
+    assert result["tap_difference_uv"] == pytest.approx(0, abs=1e-6)
     assert result["buffer_offset_mv"] == pytest.approx(1.0, abs=1e-9)
     divider = 1e9 / (1e9 + FILTER)
     assert result["divider_pct"] == pytest.approx((divider - 1) * 100, abs=1e-9)
-    assert result["offset_mv"] == pytest.approx(((LOW + 1e-3) * divider - LOW) * 1e3, abs=1e-9)
-    assert result["transistor_offset_mv"] == pytest.approx(result["offset_mv"], abs=1e-9)
-    assert result["gain_error_pct"] == pytest.approx((divider - 1) * 100, abs=1e-9)
+    assert result["offset_mv"] == pytest.approx(((LOW + 1e-3) * divider - LOW) * 1e3, abs=1e-4)
+    assert result["transistor_offset_mv"] == pytest.approx(result["offset_mv"], abs=1e-4)
+    assert result["gain_error_pct"] == pytest.approx((divider - 1) * 100, abs=1e-4)
     assert result["path_kohm"] == pytest.approx(8.0, abs=1e-9)
     assert result["noise_run_uv"] > 0 and result["model_noise_run_uv"] > 0
+
+    # the output follows the taps with a plain offset and the divider, which add no linearity error
+    assert result["dnl_added_lsb"] == pytest.approx(0, abs=1e-6)
+    assert result["inl_added_lsb"] == pytest.approx(0, abs=1e-6)
+    assert result["added_offset_mv"] == pytest.approx(((LOW + 1e-3) * divider - LOW) * 1e3, abs=1e-9)
+    assert result["added_gain_error_pct"] == pytest.approx((divider - 1) * 100, abs=1e-9)
+    assert list(result)[:5] == ["dnl_added_lsb", "inl_added_lsb", "inl_agreement_lsb", "offset_mv", "gain_error_pct"]
+
+
+def test_added_error_from_the_sweep(tmp_path):
+    folder = write_run(tmp_path / "run")
+    rows = np.loadtxt(folder / "dac.txt")
+    rows[rows[:, 0] == 575, 3] -= 0.08 * LSB
+    write(folder / "dac.txt", rows)
+    result = figures(run("--from", folder))
+    assert result["inl_added_lsb"] == pytest.approx(0.08, rel=1e-3)
+    assert result["dnl_added_lsb"] == pytest.approx(0.08, rel=1e-3)
 
 
 @pytest.mark.parametrize("offset", [1e-3, -1e-3])
@@ -123,9 +141,65 @@ def test_noise_figure(tmp_path):
     assert 4 < result["noise_uv"] < 9
 
 
-def test_tap512_must_agree(tmp_path):
-    assert figures(run("--from", write_run(tmp_path / "near", tap512_error=0.9e-6)))["tap512_difference_uv"] == pytest.approx(0.9, abs=1e-6)
-    assert_fails(run("--from", write_run(tmp_path / "far", tap512_error=-1.2e-6)), "is -1.200 uV from the whole DAC's, over 1 uV")
+# guard the string's draw
+
+def shifts(name):
+    """Tap shifts in V at the 32 codes, from a case file of code and microvolts."""
+    table = np.loadtxt(CASES / "codes" / name)
+    assert list(table[:, 0]) == list(linearity.CODES)
+    return table[:, 1] * 1e-6
+
+
+def test_same_draw_passes(tmp_path):
+    # the same units, solved with the spread of another matrix solver (up to 3.25 uV)
+    result = run("--from", write_run(tmp_path / "run", tap_shift=shifts("solver_spread.txt")))
+    assert "error" not in result.stderr
+    assert figures(result)["tap_difference_uv"] == pytest.approx(3.25, abs=1e-6)
+    assert figures(result)["inl_agreement_lsb"] < 0.03
+
+
+def test_other_draw_withholds_the_agreement(tmp_path):
+    # another draw of the 1,024 units at 0.74 % moves the taps by a bridge of up to 102 uV
+    result = run("--from", write_run(tmp_path / "run", tap_shift=shifts("other_draw.txt")))
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 0
+    assert len(lines) == 1 and "error:" in lines[0] and "up to 102.463 uV" in lines[0], result.stderr
+    result = figures(result)
+    assert "inl_agreement_lsb" not in result
+    assert result["dnl_added_lsb"] == pytest.approx(0, abs=1e-6)
+    assert result["inl_added_lsb"] == pytest.approx(0, abs=1e-6)
+    assert {"offset_mv", "gain_error_pct", "model_inl_lsb", "transistor_inl_lsb"} <= set(result)
+
+
+@pytest.mark.parametrize("shift, passes", [(9e-6, True), (-9e-6, True), (11e-6, False), (-11e-6, False)])
+def test_guard_bound(tmp_path, shift, passes):
+    tap_shift = np.zeros(len(linearity.CODES))
+    tap_shift[list(linearity.CODES).index(767)] = shift
+    result = run("--from", write_run(tmp_path / "run", tap_shift=tap_shift))
+    assert ("inl_agreement_lsb" in figures(result)) == passes
+    assert ("over 10 uV" in result.stderr) != passes
+
+
+def test_tub_moves_the_window_ends_alone(tmp_path):
+    folder = write_run(tmp_path / "run", amplitude=0.0)
+    (folder / "header.spice").write_text("* hot\n.temp 80\n")
+    result = figures(run("--from", folder))
+    current = tub.leakage(80.0, 0.25 * 1024 / 1024)
+    assert result["tub_leakage_na"] == pytest.approx(current * 1e9, rel=1e-6)
+    assert 0.05 < result["tub_leakage_na"] < 0.2
+
+    # I from tap 1024 into tap 0 bypasses the string: tap 0 rises by I R_b R_s / R_total,
+    # tap 1024 falls by I R_t R_s / R_total, and the taps between stay on a straight line
+    bottom, string, top = LOW / CURRENT, 0.25 / CURRENT, (REFERENCE - LOW - 0.25) / CURRENT
+    total = bottom + string + top
+    low, high = current * bottom * string / total, -current * top * string / total
+    divider = 1e9 / (1e9 + FILTER)
+    assert result["tub_offset_uv"] == pytest.approx(low * divider * 1e6, rel=1e-3)
+    span = (high - low) * 1023 / 1024 * divider
+    assert result["tub_gain_error_pct"] == pytest.approx(span / (1023 * LSB) * 100, rel=1e-3)
+    assert result["tub_gain_error_pct"] < 0 < result["tub_offset_uv"]
+    assert result["tub_inl_lsb"] < 1e-6
+    assert "inl_agreement_lsb" in result
 
 
 def test_leakage_against_a_nodal_solve(tmp_path):
@@ -191,7 +265,7 @@ def test_missing_file(tmp_path, name):
     ("buffer.txt", "model/buffer_short.txt", "buffer.txt: 2 rows, expected 17"),
     ("filter.txt", "model/filter_flat.txt", "is no low-pass divider"),
     ("noise.txt", "model/noise_short.txt", "expected 71 frequencies"),
-    ("dac.txt", "model/dac_codes.txt", "the codes are not the 32 of the codes bench"),
+    ("dac.txt", "model/dac_codes.txt", "the codes are not the 32 of the sweep"),
     ("dac.txt", "model/dac_fields.txt", "dac.txt:1: 4 fields, expected 6"),
 ])
 def test_garbled_file(tmp_path, name, case, message):
@@ -226,7 +300,8 @@ def test_report_names_its_runs(tmp_path):
         pytest.fail(f"{layout} has no jump report; run make layout first")
     from caval_model import report
     for corner, temperature in (("tt", 27), ("ss_cold", -40), ("ff_hot", 80)):
-        folder = write_run(tmp_path / "runs" / "spec" / "model" / f"{corner}_sample_1")
+        tap_shift = shifts("other_draw.txt") if corner == "ss_cold" else None
+        folder = write_run(tmp_path / "runs" / "spec" / "codes" / f"{corner}_sample_1", tap_shift=tap_shift)
         (folder / "header.spice").write_text(f"* {corner}\n.temp {temperature}\n")
         (folder / "command.log").write_text(run("--from", folder).stdout)
     text = report.write([tmp_path / "runs"], layout, "Run T is this test.")
@@ -237,11 +312,12 @@ def test_report_names_its_runs(tmp_path):
         assert heading in text
     assert text.count("_sample_1 |") == 12
     assert "| tt | 0.068 | 10,000 of 10,000 | 0.013 |" in text
+    assert text.count("| withheld |") == 1 and "| ss_cold | 1 |" in text
 
 
 def test_report_needs_every_corner(tmp_path):
     from caval_model import report
     from caval_model.runs import RunError
-    write_run(tmp_path / "runs" / "spec" / "model" / "tt_sample_1")
-    with pytest.raises(RunError, match="no model bench run at ss_cold, ff_hot"):
+    write_run(tmp_path / "runs" / "spec" / "codes" / "tt_sample_1")
+    with pytest.raises(RunError, match="no codes bench run at ss_cold, ff_hot"):
         report.write([tmp_path / "runs"], ROOT / "build" / "layout", "")

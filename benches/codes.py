@@ -1,23 +1,25 @@
 #!/usr/bin/env python3
-# Model bench
+# Codes bench
 
 import argparse
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from caval_model import blocks, dac, linearity, noise, runs, spread, tree  # noqa: E402
+from caval_model import blocks, dac, linearity, noise, runs, spread, tree, tub  # noqa: E402
 from caval_model.runs import RunError  # noqa: E402
+from linearity import BadInput, added_figures  # noqa: E402
 
-# Tap 512 of the string block run, with the tree's leakage added by the model, must equal
-# tap 512 of the whole DAC within this, or the block run did not draw the same units.
-TAP_TOLERANCE = 1e-6
+# KLU and Sparse put the whole DAC's taps 1.4 uV to 2.4 uV apart, and one ss_cold sample gave
+# 3.25 uV, so 10 uV holds three times the solver's worst; a block run that drew other units
+# moves the 32 taps by a median worst of 56 uV, and none of 20,000 such draws stays under 10 uV.
+TAP_BOUND = 10e-6
 BLOCKS = [
     ("string", ["string.txt", "ladder.txt"]),
     ("tree", ["tree.txt"]),
@@ -28,7 +30,7 @@ WHOLE = ("dac", ["dac.txt"])
 
 
 def progress(message):
-    print(f"model: {message}", file=sys.stderr, flush=True)
+    print(f"codes: {message}", file=sys.stderr, flush=True)
 
 
 def environment():
@@ -68,49 +70,61 @@ def read_whole(folder):
     table = runs.read_table(Path(folder) / "dac.txt", 6)
     codes = table[:, 0]
     if sorted(codes) != sorted(linearity.CODES) or len(codes) != len(linearity.CODES):
-        raise RunError(f"{Path(folder) / 'dac.txt'}: the codes are not the 32 of the codes bench")
+        raise RunError(f"{Path(folder) / 'dac.txt'}: the codes are not the 32 of the sweep")
     return table[np.argsort(codes)]
 
 
 def figures(parameters, whole):
-    """The model against the whole DAC of the same corner and seed."""
-    model = dac.Model(parameters)
+    """Added linearity of the whole DAC, and the model against it at the same corner and seed."""
     codes = linearity.CODES
-    tap, selected, buffered, output = model.stages(codes)
+    added = added_figures(whole[:, [1, 3]])
+
+    # The whole DAC holds the tub as capacitors only, so the model that is compared with it
+    # leaves the tub's leakage out, and the datasheet's model adds it.
+    simulated = dac.Model(parameters)
+    low, high = parameters.window
+    tub_current = tub.leakage(parameters.temperature, high - low)
+    model = dac.Model(parameters, tub=tub_current)
+    tap, selected, buffered, output = simulated.stages(codes)
     model_inl = linearity.worst(linearity.endpoint_inl(output, codes))
     transistor_inl = linearity.worst(linearity.endpoint_inl(whole[:, 3], codes))
+    tub_inl = linearity.endpoint_inl(model.output(codes), codes) - linearity.endpoint_inl(output, codes)
 
     # noise block run at the pin, from an ideal source, against the model of the same circuit
     frequency, density = parameters.noise[:, 0], parameters.noise[:, 2]
-    source = noise.amplifier(frequency, *model.buffer_noise)
+    source = noise.amplifier(frequency, *simulated.buffer_noise)
     model_density = noise.pin_density(frequency, source, parameters.filter_resistance, parameters.capacitance,
                                       parameters.temperature)
 
     # Off switches draw what the off input's own junctions draw at its end of the window, and
     # the rest is channel leakage, which the model leaves out.
-    low, high = parameters.window
     signal = parameters.leakage("signal")
     off_switch = max(np.abs(parameters.tree[:, 4] - signal(high) / tree.PAIRS_PER_CELL).max(),
                      np.abs(parameters.tree[:, 5] - signal(low) / tree.PAIRS_PER_CELL).max())
 
-    # tap 512 at code 512: block run alone, and with the tree's loading from the model
     middle = list(codes).index(512)
-    loaded = model.taps(512)[512]
     offset, gain = model.offset_and_gain()
+    bare_offset, bare_gain = simulated.offset_and_gain()
     first, last = whole[0, 3], whole[-1, 3]
-    results = {
+    return {
+        "dnl_added_lsb": added["dnl_added_lsb"],
+        "inl_added_lsb": added["inl_added_lsb"],
         "inl_agreement_lsb": abs(model_inl - transistor_inl),
+        "offset_mv": offset * 1e3,
+        "gain_error_pct": gain * 100,
+        "added_offset_mv": added["added_offset_mv"],
+        "added_gain_error_pct": added["added_gain_error_pct"],
         "model_inl_lsb": model_inl,
         "transistor_inl_lsb": transistor_inl,
         "string_inl_lsb": linearity.worst(linearity.endpoint_inl(parameters.taps[codes], codes)),
-        "tap512_block_difference_uv": (whole[middle, 4] - parameters.taps[512]) * 1e6,
-        "tap512_difference_uv": (whole[middle, 4] - loaded) * 1e6,
         "tap_difference_uv": np.abs(whole[:, 1] - tap).max() * 1e6,
         "leakage_shift_uv": np.abs(tap - parameters.taps[codes]).max() * 1e6,
-        "offset_mv": offset * 1e3,
-        "gain_error_pct": gain * 100,
         "transistor_offset_mv": (first - dac.LOW) * 1e3,
         "transistor_gain_error_pct": ((last - first) / (linearity.TOP_CODE * dac.LSB) - 1) * 100,
+        "tub_leakage_na": tub_current * 1e9,
+        "tub_offset_uv": (offset - bare_offset) * 1e6,
+        "tub_gain_error_pct": (gain - bare_gain) * 100,
+        "tub_inl_lsb": linearity.worst(tub_inl),
         "buffer_offset_mv": (buffered[middle] - selected[middle]) * 1e3,
         "divider_pct": (output[middle] / buffered[middle] - 1) * 100,
         "path_kohm": parameters.leakage("path")(tap[middle]) / 1e3,
@@ -120,11 +134,11 @@ def figures(parameters, whole):
         "noise_run_uv": noise.rms(frequency, density**2) * 1e6,
         "model_noise_run_uv": noise.rms(frequency, model_density) * 1e6,
     }
-    return results
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Build the model from block runs and compare it with the whole DAC.")
+    parser = argparse.ArgumentParser(description="Sweep the whole DAC over 32 codes and compare it with the model "
+                                                 "built from block runs of the same corner and seed.")
     parser.add_argument("--from", dest="folder", help="rebuild from the files of an earlier run, simulating nothing")
     parser.add_argument("--temperature", type=float, help="with --from, the run's temperature in C, else its header's")
     arguments = parser.parse_args()
@@ -142,17 +156,21 @@ def main():
             results = figures(parameters, whole)
         if not np.isfinite(list(results.values())).all():
             raise RunError(f"{folder}: a figure is not finite")
-    except (RunError, FloatingPointError, ValueError) as error:
-        print(f"model: error: {error}", file=sys.stderr)
+    except (RunError, BadInput, FloatingPointError, ValueError) as error:
+        print(f"codes: error: {error}", file=sys.stderr)
         return 1
 
-    # print figures, then hold tap 512
+    # Withhold the agreement alone when the string block run drew other units than the whole
+    # DAC, so that the added linearity keeps its figures.
+    if results["tap_difference_uv"] > TAP_BOUND * 1e6:
+        del results["inl_agreement_lsb"]
+        print(f"codes: error: the 32 taps of the whole DAC lie up to {results['tap_difference_uv']:.3f} uV from "
+              f"the model's, over {TAP_BOUND * 1e6:g} uV, so the string block run drew other units; "
+              f"inl_agreement_lsb is withheld", file=sys.stderr)
+
+    # print figures
     for name, value in results.items():
         print(f"{name} = {value:.9g}")
-    if abs(results["tap512_difference_uv"]) > TAP_TOLERANCE * 1e6:
-        print(f"model: error: tap 512 of the string block run, loaded by the model's tree, is "
-              f"{results['tap512_difference_uv']:.3f} uV from the whole DAC's, over 1 uV", file=sys.stderr)
-        return 1
     return 0
 
 

@@ -62,7 +62,8 @@ You need the tools of the `chip` machine image: ngspice, xschem, Magic, KLayout,
 |---|---|
 | `make` | Builds every netlist from xschem, draws caval_string in Magic, and runs caval_ctrl through the OpenROAD flow into build/ |
 | `make flow` | The OpenROAD flow alone, and the routed netlist as SPICE |
-| `make sim` | The quick look: every bench but the model once at tt without mismatch, then their table |
+| `make sim` | The quick look: every bench once at tt without mismatch, then their table |
+| `make model` | Runs outside CI: the codes bench at the three corners with mismatch samples 1 and 2, then the model's page (Error and noise model) from its runs |
 | `make test` | What CI runs: the unit tests, then `signoff run` whole on signoff/caval.toml and on signoff/caval_string.toml, then the open items of signoff/pending |
 | `make layout-plot` | Redraws doc/img/caval_string.png from the GDS with KLayout |
 | `make plots RUN=build/signoff/caval` | Redraws the datasheet's curves under doc/img/ from the run folder of a `signoff run` or `signoff sim` |
@@ -102,7 +103,7 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 | Bench | Circuit | Analysis | Figures | Runs | CPU time |
 |---|---|---|---|---|---|
 | taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | 89.1 min (36 s to 102 s a run) |
-| codes | caval_dac | one dc sweep over 32 codes, taps and output of the same points, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | 121.7 min (4.6 to 12.0 min a run, five runs over 10 min) |
+| codes | block decks of the string (with every cell that precedes it in caval_dac), two tree cells, the buffer and its noise, then caval_dac at 32 codes (benches/codes.py) | op and .noise of the blocks, the model, and one dc sweep of the whole DAC, whose taps and output give the added linearity and the transistor side of the model | dnl_added_lsb, inl_added_lsb, inl_agreement_lsb, offset_mv and gain_error_pct (the model's, untrimmed), the model's and the transistors' INL, the largest difference of the 32 taps from the model's, the tub's estimated leakage, noise | 5 samples at each of 3 corners, and once at tt without mismatch | run E, before the model joined the bench: 121.7 min for the codes deck (4.6 to 12.0 min a run) and 84.0 min for the model bench's 9 runs; to be measured again |
 | psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | 3.4 min |
 | noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 10 points a decade | vn_uv, density_1hz_nv | 3 corners | 20.6 min (6.2 to 7.5 min a run) |
 | settle | caval_dac | tran, all bits from 1023 to 0 and back | settle_ms | 3 corners | 6.7 min |
@@ -113,10 +114,9 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 | rewrite | caval_dac | tran, ten full-scale writes 10 us apart from code 1023, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 27.8 min (8.1 to 10.5 min a run) |
 | logic | caval_ctrl in Icarus, RTL and the routed netlist with the kit's functional cell models (benches/logic.py) | self-checking bench against a reference model, and a reset test | failures, reset_unknowns | 1 | about 1 s |
 | flow | the routed caval_ctrl, timed by OpenROAD at the flow's slow and fast corners with the 5 % derate (benches/flow.py) | reads the router's report and times the routed database with its extracted parasitics | setup_slack_ns, hold_slack_ns, route_violations | 1 | about 2 s, and about 80 s for the flow in the build |
-| model | block decks of the string (with every cell that precedes it in caval_dac), two tree cells, the buffer and its noise, then caval_dac at the 32 codes (benches/model.py) | op and .noise of the blocks, the model, and the dc sweep of the whole DAC | inl_agreement_lsb, model and transistor INL, tap 512 against the whole DAC, offset, gain error, noise | 3 samples at each of 3 corners | 84.0 min (6.8 to 13.9 min a run, three over 10 min) |
 | string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | not simulated in run E (see Results); DRC, LVS, extraction and the layout fault took about 2 min |
 
-Four planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the checks catch a designer's slip: the Miller capacitor drawn a tenth of its size must fail the phase margin, the ladder's top drawn with twice its segments must fail the typical function row (it moves the window to 0.642 V to 0.857 V, and the model's offset with it), the code register cleared ahead of the synchroniser must fail the logic bench, and a tap label moved in the drawn string must fail LVS.
+Four planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the checks catch a designer's slip: the Miller capacitor drawn a tenth of its size must fail the phase margin, the ladder's top drawn with twice its segments must fail the row model_offset (it moves the window to 0.642 V to 0.857 V and the model's untrimmed offset at code 0, codes.offset_mv, with it, while every other row of the codes bench compares with the same run's taps and cancels the shift), the code register cleared ahead of the synchroniser must fail the logic bench, and a tap label moved in the drawn string must fail LVS.
 
 The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders of run E. signoff/caval.toml took 429.0 CPU-minutes in its benches and 18.0 in its three planted faults (the Miller capacitor fault reruns the loop bench at three corners, 11.6 minutes; the ladder fault the typical function run, 6.4; the logic fault the logic bench, 1 s), signoff/caval_string.toml well under a minute in its simulations, and the flow in the build about 1.3, so the whole sign-off came to about 450 CPU-minutes. Run E took 78 minutes on 8 cores with 7 jobs, and its user time was 447 minutes. Ten runs passed 10 minutes: five codes runs, three model runs, one function run and one rewrite run.
 

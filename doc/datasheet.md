@@ -123,7 +123,7 @@ The regulator multiplies every error and the noise of the reference by its gain.
 | ss_cold | 0.222 mV, 31 uV, 5.30 uV | 7 mV, 0.91 mV, 159 uV | 11 mV, 1.52 mV, 265 uV |
 | ff_hot | 0.809 mV, 59 uV, 6.65 uV | 24 mV, 1.76 mV, 199 uV | 40 mV, 2.93 mV, 332 uV |
 
-After calibration the DAC moves the overvoltage by at most 2.9 mV at a gain of 50, a quarter of one LSB step there (12.2 mV), and its noise adds at most 0.33 mV rms. At ff_hot the tree's junction leakage, fed from tap[1024] into tap[0], narrows the window by 0.38 %, which the calibration removes.
+After calibration the DAC moves the overvoltage by at most 2.9 mV at a gain of 50, a quarter of one LSB step there (12.2 mV), and its noise adds at most 0.33 mV rms. At ff_hot the tree's junction leakage, fed from tap[1024] into tap[0], narrows the window by 0.38 %, which the calibration removes. The leakage of the tree's p-well into its deep n-well, between the same two taps, is an estimate from the kit's junction parameters (about 0.1 nA at 80 C), not simulated, because the kit's diode model for that junction does not conserve current in ngspice. It moves only the window's ends, and the table above does not yet hold it.
 
 The model takes its yield from the unit spread measured in each block run: 10,000 strings drawn at each corner all meet the DNL, INL and monotonicity limits, with a worst INL of 0.52 LSB.
 

@@ -14,6 +14,8 @@ The model follows the datasheet's transfer function. The string's taps come from
 
 The tree's n-well current is what its junctions draw from tap 1024 at code 512 and return to tap 0 through the taps. At 27 C and below it is set by the simulator's minimum junction conductance (1 pS), which the whole-DAC runs hold as well, and at ff_hot by the junctions themselves. The noise block run drives the buffer from a noiseless source, and the model of the same circuit (the buffer's fitted densities through the filter, and R_f's own noise) is set beside it.
 
+The tub's leakage from the tree's deep n-well on tap 1024 into its p-well on tap 0 is an estimate, not simulated, because the kit's pw2dn diode model does not conserve current in ngspice and the whole-DAC runs hold the tub as capacitors only. The model takes it from the kit's junction parameters over an estimated tub (about 0.1 nA at 80 C). It moves the window's ends and bows no tap. The tables on this page come from run M, before the estimate was added, and `make model` adds it to the offset and gain.
+
 ## Model against the transistors
 
 The model bench prints these figures in each run. The transistors' INL is that of the whole DAC's output at the 32 codes of the codes bench, the model's that of its own output at the same codes, both with the endpoint fit over those codes. Tap 512 compares the string block run, loaded by the model's tree, with the whole DAC at code 512. The row model_agreement holds the difference to 0.15 LSB.

@@ -9,3 +9,9 @@ Fix: the model adds the tree's loading to the block run's taps. The tree block r
 ## What is left
 
 In the model bench's runs on commit 6957745 (build/signoff/model-tt, model-ss and model-ff, samples 1 and 2) the loaded difference was +0.58 uV and -0.80 uV at tt, -0.90 uV and 0.00 uV at ss_cold, and -0.51 uV and -0.44 uV at ff_hot, against 39 uV to 154 uV for the block run alone. At tt it ran smooth from tap 0 to tap 1024 and was the same at every code. A deck of the ladder, the string and the tree alone gives the same taps as the whole DAC within 0.01 uV, and its ladder segments match the block run's to a part in 10^10, so the units are the same draws and the remainder lies between the tree and the model. The same deck solved with Sparse in place of KLU gives taps 1.4 uV to 2.4 uV away from KLU's (seed 2), with abstol at 1e-12 or 1e-15 alike, and at reltol 1e-10 with vntol 1e-12 the operating point no longer converges. The whole-DAC taps therefore carry about 1 uV to 3 uV of solver error, which is as large as the bench's tolerance, so the check sits at the simulator's floor and a seed can fail it by solver error alone. A draw that differs between the two runs moves tap 512 by tens of microvolts, which the check still sees.
+
+## Guard over the 32 taps
+
+In CI run E the ss_cold run of mismatch sample 3 stopped on this check at 3.25 uV, and a stopped run gives no figure at all, so the added DNL and INL of that sample were lost with the agreement. Tap 512 alone is also a weak test, because a draw that differs moves it by about 41 uV rms and would stay under a bound of 10 uV about one time in five.
+
+Fix: the model now sits inside the codes bench, and the guard takes the largest difference over the 32 taps of the whole DAC's sweep against the model's taps at the same codes (the string block run loaded by the model's tree). Its bound is 10 uV, three times the 3.25 uV of that sample. A draw of the 1,024 units that differs at 0.74 % moves the 32 taps by a median worst of 56 uV, and none of 20,000 such draws stayed under 10 uV. A trip prints an error line and withholds inl_agreement_lsb alone, so the row model_agreement fails for lack of its figure and the command still exits 0 with every other figure.
