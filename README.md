@@ -26,6 +26,7 @@ This version adds caval_ctrl, routed by the stock OpenROAD flow, and the caval t
 - Run E is the CI run: `bash .ci/run` in a fresh clone of commit 73af0cc beside the shared lock, with an empty HOME, 7 jobs on an 8-core machine that ran nothing else. Its configuration of the DAC failed on two rows (below), and the commit after it lists both on signoff/pending.
 - Run X is `make crossings` (Crossings) on commit 13c3f94, which has the analog circuits of run E, at five crossings of the ranges without mismatch. The function and startup benches have moved onto caval since, and the crossings were not run again.
 - Run S is `signoff sim signoff/caval_string.toml string` at each corner with 5 samples, on the drawn string alone, which has not changed since.
+- Run C is the codes bench with the model inside it, `signoff sim signoff/caval.toml codes` at tt without mismatch and at ss_cold with mismatch samples 1 and 2, on the sources of commit c32a197, two runs at a time on the shared machine. The tt run and ss_cold sample 1 ran the buffer block deck as it was before its input was fed through 10 kOhm, which moves its transfer by under 0.1 uV.
 
 | Row | Limit | Worst | Unit | Where | Run | Status |
 |---|---|---|---|---|---|---|
@@ -46,7 +47,8 @@ This version adds caval_ctrl, routed by the stock OpenROAD flow, and the caval t
 | Output error at written codes, typical corner | at most 2.5 | 0.86 | mV | tt | E | met, on caval |
 | Output error at written codes, every corner | at most 2.5 | 1.03 | mV | ss_cold (0.91 at ff_hot) | E | met, on caval |
 | Settling after ten full-scale writes 10 us apart | at most 2 | 1.512 | ms | ss_cold (1.240 at tt, 0.982 at ff_hot) | E | met |
-| Worst INL of the model against the transistors, 32 codes | at most 0.15 | 0.0132 | LSB | ss_cold sample 2 | E, 3 samples at each corner | 8 of 9 runs met; ss_cold sample 3 stopped on its tap 512 check (3.25 uV against 1 uV), on the pending list |
+| Worst INL of the model against the transistors, 32 codes | at most 0.15 | 0.0132 | LSB | ss_cold sample 2 | E, 3 samples at each corner | 8 of 9 runs met; ss_cold sample 3 stopped on its tap 512 check (3.25 uV against 1 uV), on the pending list. The codes bench now carries the row with 5 samples a corner, to be run again in CI; run C gave 0.0001 at tt and 0.0048 and 0.0133 at ss_cold, with the 32 taps within 1.5 uV of the model's |
+| Model's untrimmed offset at code 0, typical corner, without mismatch | -2.5 to 2.5 | -0.635 | mV | tt | C | met, model (the transistors read -0.634) |
 | Failures of the logic bench, and unknown outputs after reset | 0 and 0 | 0 and 0 | | RTL and routed netlist | E | met |
 | Setup and hold slack at the slow and fast corners, 5 % derate | at least 0 | 9.20 and 0.136 | ns | | E | met |
 | Violations left by the router | 0 | 0 | | | E | met |
@@ -116,7 +118,7 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 | flow | the routed caval_ctrl, timed by OpenROAD at the flow's slow and fast corners with the 5 % derate (benches/flow.py) | reads the router's report and times the routed database with its extracted parasitics | setup_slack_ns, hold_slack_ns, route_violations | 1 | about 2 s, and about 80 s for the flow in the build |
 | string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | not simulated in run E (see Results); DRC, LVS, extraction and the layout fault took about 2 min |
 
-Four planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the checks catch a designer's slip: the Miller capacitor drawn a tenth of its size must fail the phase margin, the ladder's top drawn with twice its segments must fail the row model_offset (it moves the window to 0.642 V to 0.857 V and the model's untrimmed offset at code 0, codes.offset_mv, with it, while every other row of the codes bench compares with the same run's taps and cancels the shift), the code register cleared ahead of the synchroniser must fail the logic bench, and a tap label moved in the drawn string must fail LVS.
+Four planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the checks catch a designer's slip: the Miller capacitor drawn a tenth of its size must fail the phase margin, the ladder's top drawn with twice its segments must fail the row model_offset (it moves the window to 0.642 V to 0.857 V and the model's untrimmed offset at code 0, codes.offset_mv, with it, while every other row of the codes bench compares with the same run's taps and cancels the shift). The codes bench on a patched copy at tt, beside run C, read -107.76 mV there and met every other row of the bench, the code register cleared ahead of the synchroniser must fail the logic bench, and a tap label moved in the drawn string must fail LVS.
 
 The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders of run E. signoff/caval.toml took 429.0 CPU-minutes in its benches and 18.0 in its three planted faults (the Miller capacitor fault reruns the loop bench at three corners, 11.6 minutes; the ladder fault the typical function run, 6.4; the logic fault the logic bench, 1 s), signoff/caval_string.toml well under a minute in its simulations, and the flow in the build about 1.3, so the whole sign-off came to about 450 CPU-minutes. Run E took 78 minutes on 8 cores with 7 jobs, and its user time was 447 minutes. Ten runs passed 10 minutes: five codes runs, three model runs, one function run and one rewrite run.
 

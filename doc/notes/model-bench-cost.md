@@ -15,3 +15,5 @@ Cause: the block decks take 5 s to 6 s together, and the whole DAC at the 32 cod
 Tried: the sweep in ngspice's own mode, which starts each point from the one before. The same deck had not finished after 12 minutes, against 7 minutes in HSPICE mode, and it was stopped. The code pattern is no linear function of the sweep, so the predictor's first guess at each point is poor.
 
 What remains: the transistor side of the model is the 32-code sweep, so a model run costs a codes run, and the row's 9 runs (3 samples at 3 corners) come to about 90 CPU-minutes at these rates, with the three ss_cold runs over 10 minutes each. A faster sweep for the codes bench would speed the model bench in the same way.
+
+Fix: the model now runs inside the codes bench, whose one sweep of the whole DAC serves the added linearity and the model alike, so the model costs its block runs and no sweep of its own. In run C the block runs took 8.1 s at tt and 8.5 s and 7.2 s at ss_cold (samples 1 and 2), against 470 s, 776 s and 713 s for the sweep. The tt run took 500 CPU-seconds in all.
