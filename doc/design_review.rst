@@ -287,3 +287,50 @@ the CI run of commit 73af0cc, which has the same circuits and benches.
        and 0.18 LSB at the hot crossings, against 0.019 LSB when cold. The tub
        junctions are estimated capacitors, so their own leakage (about 1 nA at 80 C) is
        not simulated.
+   * - P1
+     - In the first plan of the power-up change, ready followed vsw > vref in operation.
+       Ten full-scale writes droop vsw by 189 mV at ss_cold, so a longer train of writes
+       would reach the trip, clear the register and drop the output to 0 V.
+     - high
+     - ready is latched. It rises once the bias core runs, vref is present and vsw has
+       passed vref, and it falls only when the core or vref is lost.
+     - rewrite bench, which now fails if ready falls during its writes. The release
+       diagnostic (make diagnostics) shows vsw never below its release level after
+       ready rises, at every corner and ramp.
+   * - P2
+     - A 10 um / 0.15 um pfet_01v8 bypass across the rail's 9.6 MOhm conducts at
+       Vds near zero through its off leakage at ff_hot, which would lower the rail
+       filter's corner attenuation.
+     - high
+     - The bypass is a pfet_01v8_hvt of 1 um / 1 um in caval_bias, which still charges
+       the 500 pF reservoir in about 25 us at ss_cold.
+     - psrr bench at ff_hot on commit 0a130de (schematic): 70.76 dB, against 70.8 dB
+       before the change.
+   * - P3
+     - An NMOS pair with its gates near 1.2 V and a standard PMOS mirror works only
+       above a supply of about 1.4 V to 1.6 V, and its output's low level follows the
+       pair's tail. In the first cut the comparator read high at a supply of 0.9 V with
+       vsw at 0.63 V at tt and 0.39 V at ff_hot.
+     - medium
+     - The mirror is lvt, and the comparator compares currents: the copy of the vsw
+       side charges cmp against a sink of half the tail, so cmp is pulled to vss
+       whenever vsw is below vref or the supply is low.
+     - Release diagnostic at the three corners with ramps of 1 us, 1 ms and 20 ms:
+       ready rises with vsw between 1.19 V and 1.25 V in every run. The note Release
+       level of the power-up hold gives each run.
+   * - P4
+     - A reference that comes up after the bias would make vsw > vref true at once, and
+       the bypass would open with vsw low.
+     - medium
+     - ready also requires vref above about one threshold (refok, an NMOS against a
+       weak pull-up), so a late vref keeps the buffer held and the bypass on.
+     - By construction. No startup run with a delayed vref was made. The datasheet
+       asks for vref before or with vdd.
+   * - P5
+     - Every deck that instantiates caval_bias or caval_ota needs the new ports, and the
+       new devices move later mismatch draws.
+     - medium
+     - The bypass sits in caval_bias, after the core in caval_dac, so the rail, the
+       code buffers, the ladder and the string keep their draws. The loop bench, the
+       rejection diagnostic and the model's block decks take the new ports.
+     - Every bench in CI on the changed netlist.

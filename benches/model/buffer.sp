@@ -2,8 +2,8 @@ caval model buffer
 * bias, unity-gain buffer and post-filter on the regulator's pin, input swept across the window
 
 * bias, buffer and post-filter, in caval_dac's order
-xbias ibias ready vdd 0 caval_bias
-xota input buffer buffer ibias vdd 0 caval_ota
+xbias ibias ready hold vsw vref vdd 0 caval_bias
+xota input buffer buffer ibias hold ready vdd 0 caval_ota
 xfilter buffer out 0 caval_filter
 
 * estimated top-level wiring, as in caval_dac
@@ -24,6 +24,10 @@ rpin out 0 1g
 
 * supply, and the tap swept from one end of the window to the other in 16 steps
 vdd vdd 0 {vdd}
+
+* the code buffers' rail and the reference, which the bias checks before it releases the buffer
+vsw vsw 0 {vdd}
+vref vref 0 {vref}
 vposition position 0 0
 bsource source 0 v = {window_low} + ({window_high} - {window_low}) * v(position) / 16
 vinput source path dc 0 ac 1

@@ -2,8 +2,8 @@ caval model noise
 * noise of the bias and buffer referred to the buffer's input, and at the pin, at mid-window
 
 * bias, buffer and post-filter, in caval_dac's order
-xbias ibias ready vdd 0 caval_bias
-xota input buffer buffer ibias vdd 0 caval_ota
+xbias ibias ready hold vsw vref vdd 0 caval_bias
+xota input buffer buffer ibias hold ready vdd 0 caval_ota
 xfilter buffer out 0 caval_filter
 
 * estimated top-level wiring, as in caval_dac
@@ -27,6 +27,10 @@ rpin out 0 1g
 
 * supply, and a noiseless source at mid-window in place of the tap
 vdd vdd 0 {vdd}
+
+* the code buffers' rail and the reference, which the bias checks before it releases the buffer
+vsw vsw 0 {vdd}
+vref vref 0 {vref}
 vinput input 0 dc {(window_low + window_high) / 2} ac 1
 
 * start the buffer and the filter at mid-window, as caval_dac does

@@ -1,0 +1,37 @@
+# Release level of the power-up hold
+
+caval_bias holds the buffer off, with its output at vss, and keeps the rail filter bypassed until ready rises. ready latches once the bias core runs, vref is present and vsw has passed vref. This note gives the level that the release needs and the level that the circuit gives.
+
+## What the tree needs
+
+A dc run of the code buffers and the core with vsw forced (benches/diagnostics/vsw_sweep.sp, `make diagnostics`, schematic analog blocks with the extracted string, commit 0a130de) gives the tree output above the selected tap[0] at code 0.
+
+| vsw, V | ss_cold, LSB | tt, LSB | ff_hot, LSB |
+|---|---|---|---|
+| 1.30 | 0.107 | 0.004 | 0.002 |
+| 1.20 | 0.407 | 0.009 | 0.005 |
+| 1.15 | 0.449 | 0.009 | 0.006 |
+| 1.10 | 0.459 | 0.010 | 0.009 |
+| 1.06 | 0.460 | 0.010 | 0.014 |
+| 1.00 | 0.461 | 0.010 | 0.034 |
+| 0.95 | 0.461 | 0.015 | 0.088 |
+
+With the supply up and vsw at 0.95 V or more, the tree stays within 0.5 LSB of the selected tap at every corner, because its wells sit on the window's ends. At ss_cold every one of these operating points needed gmin stepping. The excursion of the slow ramp came from vsw well below 0.9 V while the buffer already ran.
+
+## What the circuit gives
+
+The release diagnostic (benches/diagnostics/release.sp, the rail and the bias alone, from rest) ramps the supply and reads vdd and vsw when ready rises.
+
+| Corner | 1 us ramp | 1 ms ramp | 20 ms ramp |
+|---|---|---|---|
+| ss_cold | vsw 1.202 V, 26.7 us | vdd 1.465 V, vsw 1.200 V | vdd 1.251 V, vsw 1.245 V |
+| tt | vsw 1.208 V, 10.6 us | vdd 1.373 V, vsw 1.191 V | vdd 1.212 V, vsw 1.207 V |
+| ff_hot | vsw 1.215 V, 5.6 us | vdd 1.311 V, vsw 1.205 V | vdd 1.211 V, vsw 1.206 V |
+
+In every run vsw stays at or above its value at the release, and ready stays high to the end.
+
+## Failure met on the way
+
+In the first cut the comparator's output was the drain of the vref side of the pair, with a standard PMOS mirror. Its low level could not fall below the pair's tail, about 0.5 V, so at a supply of 0.9 V the inverter after it read it as high, and ready rose with vsw at 0.63 V at tt and 0.39 V at ff_hot (20 ms and 1 ms ramps). At ss_cold the mirror left the pair no headroom at 1.62 V, and ready never rose.
+
+Fix: the mirror is lvt, and the vref side of the pair goes to vdd. A copy of the vsw side's current charges cmp against a sink of half the tail, so cmp is pulled to vss unless vsw is above vref, whatever the supply.
