@@ -334,3 +334,86 @@ the CI run of commit 73af0cc, which has the same circuits and benches.
        code buffers, the ladder and the string keep their draws. The loop bench, the
        rejection diagnostic and the model's block decks take the new ports.
      - Every bench in CI on the changed netlist.
+   * - E1
+     - At ss_cold with the 1 ms ramp, vsw lags the supply, the code buffers cannot hold
+       the tree's gates, and the biased buffer carries a tap near the top of the window
+       into the filter. The output passes tap[0] by 17 mV (70 LSB) before any write.
+     - high
+     - caval_bias holds the buffer off with its output at vss, and bypasses the rail
+       filter with an hvt PMOS, until ready latches once the bias runs, vref is present
+       and vsw has passed vref (P1 to P5). The startup bench clocks in bursts until
+       ready_sync reads high, and fails unless it does before the write.
+     - startup bench, row power_on, at both ramps and every corner in run G. The same
+       run at ss_cold with the 1 ms ramp on commit 0a130de gives 3.78 LSB below tap[0];
+       runs with a 10 ms ramp at ss_cold and ff_hot give 2.14 and 1.35 LSB below it
+       (Crossings).
+   * - E2
+     - The model bench swept the whole DAC through the same 32 codes as the codes bench,
+       at the same corner and seed, nine more whole-DAC runs.
+     - medium
+     - The codes bench is one command bench: the block decks, the model, and one sweep of
+       the whole DAC, which gives the added DNL and INL and the model's agreement. The
+       model bench is gone, and `make model` runs the codes bench.
+     - codes bench, rows dnl_added, inl_added and model_agreement with 5 samples at each
+       corner in run G.
+   * - E3
+     - CI on two cores took 113.5 minutes of CI's 120 (commit 5f914ba).
+     - high
+     - The model inside the codes sweep (E2), and the bench levers of CPU time of the
+       benches, each shown at tt and ss_cold to move its figure by under 1 %.
+     - Run G, `.ci/run` in a fresh clone under `taskset -c 0,1` with two jobs. Its
+       minutes are in the README.
+   * - E4
+     - Operating points that needed gmin stepping: code 0 of the codes sweep at ss_cold
+       in sample 1, the function bench at ff_hot, and the model's buffer block deck at
+       ss_cold.
+     - low
+     - The buffer block deck feeds its input through 10 kOhm from mid-window, as the tree
+       does (Buffer block run needed gmin stepping at ss_cold). The other two stay, with
+       their causes on the pending list under convergence.
+     - Logs of run G.
+   * - F1
+     - A guard that stops the model's command voids the added-linearity rows of that run
+       too, and tap 512 alone misses a wrong draw about one time in five.
+     - high
+     - The guard takes the largest difference of the 32 taps of the sweep against the
+       model's, at 10 uV, three times the solver's worst seen spread. A trip withholds
+       inl_agreement_lsb alone and the command exits 0.
+     - tests/test_codes_bench.py: the same draw passes, another draw withholds the
+       figure, a garbled file fails. In 20,000 draws that differ, none stayed under
+       10 uV (Tap 512 of the string block run against the whole DAC).
+   * - F2
+     - Halving run E's CPU-minutes for two jobs does not give the two-core time, and the
+       Newton lever of the codes sweep is unproven.
+     - high
+     - The two-core case is measured, not scaled.
+     - Run G.
+   * - F3
+     - A hold released too early fails slow ramps, and one released late stops the
+       startup bench's first burst.
+     - high
+     - The release level comes from a dc run of vsw at ss_cold (Release level of the
+       power-up hold): with the supply up, the tree stays within 0.46 LSB of tap[0] at
+       code 0 from vsw = 0.95 V up, and the hold releases at vsw of 1.19 V to 1.25 V.
+       The startup bench polls in bursts until ready_sync reads high.
+     - Release diagnostic at three corners and three ramps, and the startup runs of E1.
+   * - F4
+     - After the fold no affordable fault moves a figure of the model.
+     - medium
+     - A row of the project's own, model_offset (codes.offset_mv within 2.5 mV at tt
+       without mismatch), and the ladder fault aimed at it.
+     - The fault's patched copy at tt gives -107.8 mV against the row's 2.5 mV, while
+       every other codes row holds (run of the codes bench on the patched copy, outside
+       CI). Run G judges it in signoff.
+   * - L1
+     - The tree's p-well to deep n-well junctions are simulated as capacitors, so their
+       leakage from tap[1024] into tap[0] is in no figure, because the kit's pw2dn model
+       does not balance its current in ngspice (one diode between sources at 0.75 V and
+       1.0 V at tt draws 0.25 pA from the cathode's source and exactly zero from the
+       anode's).
+     - low
+     - The model carries the tub's leakage as an estimate from the kit's junction
+       parameters (js, jsw, xti, eg) over an estimated 9,207 um² and 6,138 um of tub:
+       0.12 pA at 27 C and 0.098 nA at 80 C. It moves only the window's ends, by about
+       +15 uV and -4 uV at 80 C, and bows nothing. The datasheet says it is an estimate.
+     - tests/test_model_tub.py, and the codes bench's tub figures.

@@ -88,8 +88,8 @@ Leaf cells are xschem schematics under xschem/, each size with its reason beside
 | caval_core | xschem bus level | vref, vss, s[9:0], sb[9:0], y | ladder, string and tree, with the tree's p-well on tap[0] and its n-well on tap[1024] |
 | caval_codebuf | xschem leaf | d, s, sb, vsw, vss | two inverters on vsw, hvt PMOS 2 um / 0.35 um so that their leakage does not droop vsw |
 | caval_rail | xschem leaf | vdd, vsw, vss | 9.6 MOhm res_high_po into a 500 pF MOS reservoir, with a diode that charges vsw at power-up |
-| caval_ota | xschem leaf | inp, inn, out, ibias, vdd, vss | two-stage Miller OTA, nfet_01v8_lvt input pair 80 um / 2 um |
-| caval_bias | xschem leaf | ibias, ready, vdd, vss | beta multiplier with start-up, 1 uA out, ready once the current is established |
+| caval_ota | xschem leaf | inp, inn, out, ibias, hold, ready, vdd, vss | two-stage Miller OTA, nfet_01v8_lvt input pair 80 um / 2 um, held off with its output at vss while hold is high |
+| caval_bias | xschem leaf | ibias, ready, hold, vsw, vref, vdd, vss | beta multiplier with start-up, 1 uA out; ready latches once the current is established, vref is present and vsw has passed vref, and until then an hvt PMOS bypasses the rail filter and hold keeps the buffer off |
 | caval_filter | xschem leaf | in, out, vss | Rf 770 kOhm res_high_po, Cf 200 pF cap_mim_m3_1 |
 | caval_dac | SPICE top | vdd, vss, vref, code0..code9, ready, out | rail, code buffers, core, bias, OTA, filter |
 

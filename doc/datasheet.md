@@ -98,7 +98,9 @@ The curves come from run E (`make plots RUN=build/signoff/caval` in its clone dr
 
 ## Power-up
 
-The code register holds code 0, the lowest SiPM bias, from the moment the supply rises, whatever state its flops wake in. caval_bias raises ready once its current is established, and until then ready clears the synchroniser and, through ready_sync, the register. The output climbs from zero through the post-filter to V(tap[0]) within about 1.5 ms of the supply ramp (the rail filter and the post-filter set the pace), and it stays below V(tap[0]) until the first accepted write, except at the slow, cold corner with a 1 ms ramp. There it passes V(tap[0]) by 17 mV (70 LSB) at the end of the ramp while the register holds code 0 (run E, schematic), and falls back to V(tap[0]) within about 0.7 ms. The power-on row is unmet there. The code buffers' supply (vsw) lags the supply in a slow ramp, so the tree passes a tap near the top of the window until vsw is up, and the buffer carries it into the filter. The cause is known and not yet mended. rst_n is not needed at power-up, and it can clear the code at any time.
+The code register holds code 0, the lowest SiPM bias, from the moment the supply rises, whatever state its flops wake in. Until ready rises, caval_bias holds the buffer off with its output at vss and bypasses the rail filter, so that vsw, the code buffers' supply, follows vdd. ready latches high once the bias current is established, vref is present and vsw has passed vref, and it falls again only if the bias or vref is lost. While ready is low it clears the synchroniser and, through ready_sync, the register. The output therefore stays at vss until vsw is up and the tree passes tap[0], then climbs through the post-filter to V(tap[0]) from below, and stays below V(tap[0]) until the first accepted write for any supply ramp. rst_n is not needed at power-up, and it can clear the code at any time.
+
+ready rises once vsw passes about 1.2 V. In a fast ramp that is 6 us to 27 us after the ramp, while the bypass charges the rail's reservoir. In a slow ramp it is when vdd itself passes 1.2 V to 1.5 V (release diagnostic on commit 0a130de, schematic, Release level of the power-up hold). vref must be present before or with vdd. A reference that comes up later keeps the buffer held until it passes about one transistor threshold.
 
 A host should power up as follows:
 

@@ -12,4 +12,4 @@ Cause: vsw lags the supply through the ramp. The rail filter's 9.6 MOhm charges 
 | 1.00 | 1.62 | 0.89 | 0.768 | 0.768 | 0.767 |
 | 1.20 | 1.62 | 0.98 | 0.751 | 0.751 | 0.758 |
 
-Fix: not made yet. Two ways are open. The rail filter can be bypassed during power-up by a switch across the 9.6 MOhm that is off in operation, so that vsw follows the supply through the ramp, or the buffer can be held off until vsw is up. Either changes a block whose supply rejection and start-up are signed off, so the psrr, startup and loop rows must be shown again after it.
+Fix: caval_bias holds the buffer off, with its output at vss, and bypasses the rail's 9.6 MOhm with an hvt PMOS until ready rises. ready now latches once the bias core runs, vref is present and vsw has passed vref, so the buffer starts only when the tree passes the selected tap, and vsw follows the supply through the ramp. The release level is given in Release level of the power-up hold. The same startup run at ss_cold with the 1 ms ramp (`signoff sim signoff/caval.toml startup --corner ss_cold --at ramp_us=1000 --samples 0`, commit 0a130de) now gives a highest output of 3.78 LSB below tap[0] before the write, and 0.87408 V 4 ms after the ramp.
