@@ -6,8 +6,9 @@ caval noise
 * the small-signal analysis linearises an operating point read to 1 uV
 .options reltol=1e-6
 
-* KLU does not support .noise
-.options sparse
+* KLU does not support .noise. The noise analysis solves its own operating point, which
+* keepopinfo keeps as a plot for the checks, so no separate op is solved.
+.options sparse keepopinfo
 
 * supply, and the reference as the noise input source
 vdd vdd 0 {vdd}
@@ -17,9 +18,12 @@ vref vref 0 dc {vref} ac 1
 .include $ROOT/benches/include/code512.sp
 
 .control
-op
 
-* check the bias is up and the output sits at mid-code
+* integrated output noise, 1 Hz to 10 MHz
+noise v(out) vref dec 5 1 10meg 1
+
+* check the bias was up and the output sat at mid-code, on the analysis's own operating point
+setplot op1
 let error = abs(v(out) - 0.875)
 echo "noise: ready $&v(ready) V, bias gate $&v(xdac.ibias) V, output error $&error V"
 if v(ready) < 0.9 * v(vdd)
@@ -35,8 +39,6 @@ if error > 5e-3
   quit
 end
 
-* integrated output noise, 1 Hz to 10 MHz
-noise v(out) vref dec 10 1 10meg 1
 setplot noise2
 let vn = onoise_total * 1e6
 echo "vn_uv = $&vn"
