@@ -7,6 +7,10 @@ caval loop
 * the small-signal analysis linearises an operating point read to 1 uV
 .options reltol=1e-6
 
+* Each ac analysis solves its own operating point, which keepopinfo keeps as a plot for the
+* checks, so no separate op is solved.
+.options keepopinfo
+
 * supply and reference
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
@@ -94,9 +98,16 @@ while n < 3
     alter $name dc = $&value
     let bit = bit + 1
   end
-  op
 
-  * check the bias is up and the loop is closed
+  * Voltage injection, then current injection. The crossing lies between 1 and 3 MHz at tt and
+  * ss_cold, so ten points a decade up to 100 MHz are enough for the margin.
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 10 10 100meg
+  set voltage = $curplot
+
+  * check the bias was up and the loop closed, on the first analysis's own operating point
+  setplot previous
   let error = abs(v(buffer) - v(tap))
   echo "loop: code $kk ready $&v(ready) V, bias gate $&v(ibias) V, buffer error $&error V"
   if v(ready) < 0.9 * v(vdd)
@@ -112,12 +123,6 @@ while n < 3
     quit
   end
 
-  * Voltage injection, then current injection. The crossing lies between 1 and 3 MHz at tt and
-  * ss_cold, so ten points a decade up to 100 MHz are enough for the margin.
-  alter @vprobe[acmag] = 1
-  alter @iprobe[acmag] = 0
-  ac dec 10 10 100meg
-  set voltage = $curplot
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
   ac dec 10 10 100meg
