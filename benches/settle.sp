@@ -28,8 +28,8 @@ vbit9 bit9 0 pwl(0 {vdd} 50u {vdd} 50.001u 0 2.55m 0 2.550001m {vdd})
 
 .control
 
-* The filter's 170 us sets the pace of the tail, so steps of up to 20 us follow it.
-tran 1u 5.05m 0 20u
+* The filter's 170 us sets the pace of the tail, so steps of up to 50 us follow it.
+tran 1u 5.05m 0 50u
 
 * check the bias was up before the step, on the transient's own operating point
 let ready_start = v(ready)[0]
