@@ -6,6 +6,10 @@ caval psrr
 * the small-signal analysis linearises an operating point read to 1 uV
 .options reltol=1e-6
 
+* The ac analysis solves its own operating point, which keepopinfo keeps as a plot for the
+* checks, so no separate op is solved.
+.options keepopinfo
+
 * supply with the ripple, reference
 vdd vdd 0 dc {vdd} ac 1
 vref vref 0 {vref}
@@ -16,9 +20,13 @@ vref vref 0 {vref}
 .save v(out) v(ready) v(xdac.ibias) v(vdd)
 
 .control
-op
 
-* check the bias is up and the output sits at mid-code
+* gain from the rail to the pin
+ac dec 20 1 10meg
+set sweep = $curplot
+
+* check the bias was up and the output sat at mid-code, on the analysis's own operating point
+setplot previous
 let error = abs(v(out) - 0.875)
 echo "psrr: ready $&v(ready) V, bias gate $&v(xdac.ibias) V, output error $&error V"
 if v(ready) < 0.9 * v(vdd)
@@ -34,8 +42,8 @@ if error > 5e-3
   quit
 end
 
-* worst gain from the rail to the pin
-ac dec 20 1 10meg
+* worst gain over the sweep
+setplot $sweep
 let gain = db(v(out))
 let worst = vecmax(gain)
 let psrr = -worst
