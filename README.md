@@ -97,14 +97,14 @@ caval_ctrl (rtl/caval_ctrl.sv) goes through the stock OpenROAD flow on sky130hd 
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/ that prints its figures as `name = number`. Every whole-DAC bench includes benches/include/dac.sp, which drives the code pins through 1 kOhm and loads the output with the regulator's pin (20 pF and 1 GOhm). The function and startup benches include benches/include/caval.sp instead, which drives caval's logic inputs through 1 kOhm with 1 ns edges and runs the clock only in bursts around each write. One vdd source feeds every vdd pin. Each bench checks that the bias is up, or for taps that the rail is up and the tree passes the held tap, before it measures. The rail, the bias, the buffer, the window ends and the tree's upper five levels carry start values for the operating point in their own cells. Each code bit has its own source, and the transient benches start at code 1023 (the function bench with the flops of caval_ctrl held at one in its operating point), which leaves gmin stepping only in the operating points that the pending list names under convergence. The taps, psrr, noise, loop and string benches solve their operating points to a reltol of 1e-6 and the codes bench to 1e-7. The transient benches use 1e-5 (settle, rewrite) or 1e-4 (function, startup) with steps of at most 20 us, which resolves their bands of 0.5 LSB and 2.5 mV (5 us in the 1 ms ramp of startup).
+Each bench is a plain ngspice deck under benches/ that prints its figures as `name = number`. Every whole-DAC bench includes benches/include/dac.sp, which drives the code pins through 1 kOhm and loads the output with the regulator's pin (20 pF and 1 GOhm). The function and startup benches include benches/include/caval.sp instead, which drives caval's logic inputs through 1 kOhm with 1 ns edges and runs the clock only in bursts around each write. One vdd source feeds every vdd pin. Each bench checks that the bias is up, or for taps that the rail is up and the tree passes the held tap, before it measures. The rail, the bias, the buffer, the window ends and the tree's upper five levels carry start values for the operating point in their own cells. Each code bit has its own source, and the transient benches start at code 1023 (the function bench with the flops of caval_ctrl held at one in its operating point), which leaves gmin stepping only in the operating points that the pending list names under convergence. The taps, psrr, noise, loop and string benches solve their operating points to a reltol of 1e-6 and the codes bench to 1e-7. The transient benches use 1e-5 (settle, rewrite) or 1e-4 (function, startup) with steps of at most 20 us (50 us in the tail of settle), which resolves their bands of 0.5 LSB and 2.5 mV (5 us in the 1 ms ramp of startup).
 
 | Bench | Circuit | Analysis | Figures | Runs | CPU time |
 |---|---|---|---|---|---|
 | taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | 89.1 min (36 s to 102 s a run) |
 | codes | caval_dac | one dc sweep over 32 codes, taps and output of the same points, extractor as post script | dnl_added_lsb, inl_added_lsb, offset_mv, gain_error_pct | 5 samples at each of 3 corners | 121.7 min (4.6 to 12.0 min a run, five runs over 10 min) |
 | psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | 3.4 min |
-| noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 10 points a decade | vn_uv, density_1hz_nv | 3 corners | 20.6 min (6.2 to 7.5 min a run) |
+| noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 5 points a decade | vn_uv, density_1hz_nv | 3 corners | 20.6 min (6.2 to 7.5 min a run) |
 | settle | caval_dac | tran, all bits from 1023 to 0 and back | settle_ms | 3 corners | 6.7 min |
 | loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | 11.1 min |
 | startup | caval, vref present from t = 0, every flop of caval_ctrl at one | tran from rest, vdd ramp of 1 us and of 1 ms, a write of 512 on the two edges that raise ready_sync (ignored), a write of 512 1.5 ms after the ramp | vout_v, ready_us, early_out_lsb | 2 ramps at each of 3 corners | 41.0 min (4.7 to 9.8 min a run) |

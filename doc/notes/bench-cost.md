@@ -122,3 +122,75 @@ The time before the first iteration was profiled on the taps deck at tt (`perf r
 | 4,000 kit MOSFETs alone, top level (2,000 n and 2,000 p) | 14 to 17 |
 
 Numeric junction areas in place of the schematic's expressions, the tree and the core flattened into the deck, and the tree placed before the resistors each moved the time by less than the scatter between repeats. The ladder's 1,946 segments of the unit's length (Design review, case C3) cost about 20 s of every whole-DAC run. Fewer segments would need narrower ones, whose width bias does not follow the string's over the res corners, or longer ones, which lose the head-to-body ratio that case C3 restored, so the ladder stays.
+
+## Two-core levers
+
+CI must finish on two cores in at most 100 minutes. The benches below were timed where their CPU goes, from each ngspice run's log and its CPU seconds read from /proc at every new log line. Each pair of decks, before and after, ran side by side as the two jobs of one `signoff sim ... -j 2 --samples 0` at one corner, so that both saw the same load. The machine carried five to seven other ngspice runs at the time, so the seconds are higher than on an idle two-core machine, but the two decks of a pair are comparable. The folders are build/signoff/cost-BENCH-CORNER, with the deck before under spec/BENCH_old. The noise runs before and after ran as separate pairs (cost-noise-old and cost-noise-new), with tt and ss_cold side by side. Every run is on the schematic, except function, whose standard cells exist only as extracted layouts, so its runs use the drawn string too.
+
+### Where the time goes
+
+A whole-DAC run spends about 55 s on this load before its first analysis. Every analysis after that pays about 11 s before its first iteration and 10 s to 15 s for its operating point with KLU, while an ac sweep of 71 points adds only about 2 s. On the Sparse solver that .noise needs, the operating point takes about 150 s to 200 s, and the 71 noise points about 55 s. A transient's time is set by the steps around the writes and the clock bursts more than by its step limit.
+
+### noise
+
+The separate `op` solved the whole DAC on the Sparse solver before the noise analysis solved it again. The checks now read the noise analysis's own operating point, which `.options keepopinfo` keeps as a plot (op1), and the grid went from 10 to 5 points a decade, still from 1 Hz to 10 MHz. The bias and output checks print the same values as before, and density_1hz_nv, the first point of the grid, does not move.
+
+| Corner | s a run before | s a run after | vn_uv before | vn_uv after | Change |
+|---|---|---|---|---|---|
+| tt | 465 | 241 | 5.96901 | 5.95336 | -0.26 % |
+| ss_cold | 470 | 244 | 5.29391 | 5.28068 | -0.25 % |
+
+About 200 s of the saving is the dropped operating point and about 27 s the coarser grid.
+
+### loop
+
+Each code ran an `op` for the checks and then two ac analyses, each of which solves its own operating point, so nine operating points and nine analysis set-ups in all. The checks now read the first ac analysis's operating point (keepopinfo), which leaves six. The grid stays at 10 points a decade from 10 Hz to 100 MHz, because its 71 points cost about 2 s an analysis. Every crossing, margin and check line is the same to the printed digit.
+
+| Corner | s a run before | s a run after | pm_deg before | pm_deg after |
+|---|---|---|---|---|
+| tt | 257 | 194 | 73.6418 | 73.6418 |
+| ss_cold | 291 | 205 | 72.5484 | 72.5484 |
+
+The planted Miller capacitor fault reruns this bench at three corners, so it saves there too.
+
+### psrr
+
+As in loop, the checks read the ac analysis's own operating point (keepopinfo) in place of a separate `op`. The grid stays at 20 points a decade, because the figure is the worst point of the sweep. The figure and the check lines are the same to the printed digit.
+
+| Corner | s a run before | s a run after | psrr_db before | psrr_db after |
+|---|---|---|---|---|
+| tt | 87 | 65 | 70.4193 | 70.4193 |
+| ss_cold | 93 | 68 | 69.5038 | 69.5038 |
+
+### function
+
+The step limit between the bursts went from 20 us to 50 us. At tt the error moved from 0.86152 mV to 0.86032 mV (-0.14 %), but the run fell only from 521 s to 499 s, of which about 115 s is set-up and 45 s the operating point. The steps around the three bursts set the transient's time, so the change was not kept, and it was not run at ss_cold.
+
+### settle
+
+The step limit in the filter's tail went from 20 us to 50 us. The run takes about 145 fewer time points (725 to 579 at tt, 769 to 623 at ss_cold), and both directions settle 5 us to 6 us earlier on the 1 us grid.
+
+| Corner | s a run before | s a run after | settle_ms before | settle_ms after | Change |
+|---|---|---|---|---|---|
+| tt | 180 | 166 | 1.27 | 1.264 | -0.47 % |
+| ss_cold | 187 | 173 | 1.547 | 1.541 | -0.39 % |
+
+About 60 s of each run is set-up and the operating point, so the transient itself fell by about 15 %.
+
+### rewrite and current
+
+The same 50 us step limit in the tail of rewrite, and a 10 us limit in the 200 us transient of current, were written but not run before and after at both corners, so neither was kept. Rewrite's time is in its ten writes (see rewrite above), where the limit does not bind, and current runs once in CI.
+
+### Seconds a run after the changes
+
+These are the runs after each kept change, at two jobs on the loaded machine described above. On an idle two-core machine they are lower by the same factor as the rest of CI.
+
+| Bench | s a run at tt | s a run at ss_cold | Runs in CI |
+|---|---|---|---|
+| noise | 241 | 244 | 3 |
+| loop | 194 | 205 | 3, and 3 in the Miller capacitor fault |
+| settle | 166 | 173 | 3 |
+| psrr | 65 | 68 | 3 |
+| function (unchanged) | 521 | not run | 3, and 1 in the ladder fault |
+
+Rewrite and current were not timed here.
