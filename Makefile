@@ -68,10 +68,14 @@ sim: netlists layout flow
 	signoff sim signoff/caval.toml $(BENCHES) --corner tt --samples 0 -j $(SIGNOFF_JOBS) --out build/signoff/sim
 	cat build/signoff/sim/spec/table.md
 
-# runs kept outside CI: rail coupling at tt, and the tree path at codes 0, 512 and 1023
-diagnostics: netlists
+# runs kept outside CI: rail coupling at tt, the tree path at codes 0, 512 and 1023, the tree
+# against vsw at code 0, and the power-up release of the bias and rail at three ramps
+diagnostics: netlists layout
 	signoff sim benches/diagnostics/diagnostics.toml rail --corner tt -j $(SIGNOFF_JOBS) --out build/signoff/diagnostics
 	signoff sim benches/diagnostics/diagnostics.toml path --corner tt,ss_cold,ff_hot -j $(SIGNOFF_JOBS) --out build/signoff/path
+	signoff sim benches/diagnostics/diagnostics.toml vsw_sweep --corner tt,ss_cold,ff_hot -j $(SIGNOFF_JOBS) --out build/signoff/vsw-sweep
+	signoff sim benches/diagnostics/diagnostics.toml release --corner tt,ss_cold,ff_hot --at ramp_us=1,1000,20000 \
+	  -j $(SIGNOFF_JOBS) --out build/signoff/release
 
 # outside CI: the caval top at tt, where the routed logic writes two codes into caval_dac
 smoke: netlists layout flow

@@ -70,7 +70,7 @@ You need the tools of the `chip` machine image: ngspice, xschem, Magic, KLayout,
 | `make layout-plot` | Redraws doc/img/caval_string.png from the GDS with KLayout |
 | `make plots RUN=build/signoff/caval` | Redraws the datasheet's curves under doc/img/ from the run folder of a `signoff run` or `signoff sim` |
 | `make smoke` | Runs outside CI: one operating point and two writes of caval at tt, to check that the top simulates |
-| `make diagnostics` | Runs outside CI: the rail coupling at tt, and the tree path from the selected tap to the tree output at codes 0, 512 and 1023 at the three corners |
+| `make diagnostics` | Runs outside CI: the rail coupling at tt, the tree path from the selected tap to the tree output at codes 0, 512 and 1023, the tree output against vsw at code 0, and the power-up release of the bias and rail at ramps of 1 us, 1 ms and 20 ms, at the three corners |
 | `make crossings` | Runs outside CI: each block's shortest bench at five crossings of the specification's ranges, recorded in Crossings |
 
 On a fresh machine, `bash .ci/run` installs the packages and runs `make test`, and `make sim` runs the main job at typical. Only `SIGNOFF PASS` on the last line of each `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which CI prints after the runs.
