@@ -306,6 +306,26 @@ C {lab_pin.sym} 3620 130 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 3580 100 0 0 {name=l64 lab=hold}
 C {lab_pin.sym} 3620 100 0 1 {name=l65 lab=vss}
 T {supply and reference check} 0 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=MC7
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 870 0 1 {name=l901 lab=cmp}
+C {lab_pin.sym} 1820 930 0 1 {name=l902 lab=vss}
+C {lab_pin.sym} 1780 900 0 0 {name=l903 lab=sense}
+C {lab_pin.sym} 1820 900 0 1 {name=l904 lab=vss}
+T {holds cmp low until the core runs, so that ok cannot
+set the latch in the moment the core starts} 1910 880 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MC5
 W=1
 L=8

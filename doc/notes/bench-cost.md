@@ -181,6 +181,10 @@ About 60 s of each run is set-up and the operating point, so the transient itsel
 
 The same 50 us step limit in the tail of rewrite, and a 10 us limit in the 200 us transient of current, were written but not run before and after at both corners, so neither was kept. Rewrite's time is in its ten writes (see rewrite above), where the limit does not bind, and current runs once in CI.
 
+### startup
+
+The slow ramp's step limit went from 5 us to 20 us, the fast ramp's value (startup bench with the power-up hold, 1 ms ramp, schematic, commit 01c90c4 against the same deck with the one limit changed). vout_v moved by under 0.001 % at both corners, but early_out_lsb moved from -3.7845 to -3.7256 LSB at ss_cold (1.6 %), and at tt ready rose at 500 us instead of 763 us, because the coarse steps let the comparator's output read high in the moment the bias core started. The race it showed was mended in the circuit (Release level of the power-up hold). With the mend, the same 20 us limit at tt gave ready at 763.7 us and early_out_lsb -2.1565 against -2.1594 with 5 us (0.13 %), but it was not run again at ss_cold, so the limit stays at 5 us.
+
 ### Seconds a run after the changes
 
 These are the runs after each kept change, at two jobs on the loaded machine described above. On an idle two-core machine they are lower by the same factor as the rest of CI.
@@ -191,6 +195,6 @@ These are the runs after each kept change, at two jobs on the loaded machine des
 | loop | 194 | 205 | 3, and 3 in the Miller capacitor fault |
 | settle | 166 | 173 | 3 |
 | psrr | 65 | 68 | 3 |
-| function (unchanged) | 521 | not run | 3, and 1 in the ladder fault |
+| function (unchanged) | 521 | not run | 3 |
 
 Rewrite and current were not timed here.

@@ -35,3 +35,7 @@ In every run vsw stays at or above its value at the release, and ready stays hig
 In the first cut the comparator's output was the drain of the vref side of the pair, with a standard PMOS mirror. Its low level could not fall below the pair's tail, about 0.5 V, so at a supply of 0.9 V the inverter after it read it as high, and ready rose with vsw at 0.63 V at tt and 0.39 V at ff_hot (20 ms and 1 ms ramps). At ss_cold the mirror left the pair no headroom at 1.62 V, and ready never rose.
 
 Fix: the mirror is lvt, and the vref side of the pair goes to vdd. A copy of the vsw side's current charges cmp against a sink of half the tail, so cmp is pulled to vss unless vsw is above vref, whatever the supply.
+
+A second failure showed with a coarse time step. With 20 us steps in the 1 ms ramp at tt, ready rose at 500 us, with the supply at 0.9 V, instead of 763 us. The comparator's output cmp floated high while the core was off, and when the core started, the latch read ok before the tail and the sink had pulled cmp down.
+
+Fix: an NMOS with its gate on sense holds cmp at vss until the core runs, so that ok is low whenever the latch's other conditions become true.
