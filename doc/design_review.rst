@@ -5,14 +5,18 @@ Before design work the plan was reviewed against the requirements alone, and eac
 fault was shown by a concrete failing case worked by hand. A second review of the plan
 and the specification added cases S1 to S3. After the first circuit, its own results gave
 cases C1 to C5, a review of the plan for the remaining work gave D1 to D5, and a review
-by reading of the change that moved the tree's wells gave T1 and T2. Each finding below
+by reading of the change that moved the tree's wells gave T1 and T2. Once every row was
+built, the results of run E gave E1 to E4 and a review of the plan for closing the
+specification gave F1 to F4. A review by reading of the power-up change, before it was
+built, gave P1 to P5, and the tub's leakage is L1. Each finding below
 gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Results are from the schematic unless a row says extracted, at the run
 named in each row. Run A is `signoff run signoff/caval.toml` in a fresh clone of commit
 55a928d (5 jobs, on a machine loaded by other simulations). Run C is the CI run
 (`bash .ci/run`) in a fresh clone of commit 50d3cfc (7 jobs on 8 cores). Run D is the CI
 run of commit c72be1e, stopped after its startup, function and first model runs, and run E
-the CI run of commit 73af0cc, which has the same circuits and benches.
+the CI run of commit 73af0cc, which has the same circuits and benches. Run G is the CI run
+(`bash .ci/run`) in a fresh clone of commit 0639c47 under `taskset -c 0,1` with two jobs.
 
 .. list-table::
    :header-rows: 1
@@ -67,8 +71,8 @@ the CI run of commit 73af0cc, which has the same circuits and benches.
        extracted) the register holds code 0 until the accepted write in all six runs,
        and the output stays below tap[0] in five, from -4.3 LSB (ss_cold, 1 us ramp) to
        -1.5 LSB (ff_hot, 1 ms ramp). At ss_cold with the 1 ms ramp it passes tap[0] by
-       70 LSB (17 mV) at the end of the ramp and falls back within 0.7 ms, so the row
-       is unmet there and stands on the pending list. The logic bench runs the same sequence in Icarus, on the RTL and
+       70 LSB (17 mV) at the end of the ramp and falls back within 0.7 ms, which E1
+       mends. The logic bench runs the same sequence in Icarus, on the RTL and
        on the routed netlist. Runs before that commit had started the startup bench
        with the cells' start values in place (Start values in runs from rest), so
        their ready times of 0.72 us to 0.83 us do not stand; from rest ready rises at

@@ -110,7 +110,7 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 | noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 5 points a decade | vn_uv, density_1hz_nv | 3 corners | 20.6 min (6.2 to 7.5 min a run) |
 | settle | caval_dac | tran, all bits from 1023 to 0 and back | settle_ms | 3 corners | 6.7 min |
 | loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | 11.1 min |
-| startup | caval, vref present from t = 0, every flop of caval_ctrl at one | tran from rest, vdd ramp of 1 us and of 1 ms, a write of 512 on the two edges that raise ready_sync (ignored), a write of 512 1.5 ms after the ramp | vout_v, ready_us, early_out_lsb | 2 ramps at each of 3 corners | 41.0 min (4.7 to 9.8 min a run) |
+| startup | caval, vref present from t = 0, every flop of caval_ctrl at one | tran from rest, vdd ramp of 1 us and of 1 ms, clock bursts 100 us and 750 us after the ramp (a write of 512 on the first, which must be ignored), and a write of 512 1.5 ms after the ramp, which fails unless ready_sync read high before it | vout_v, ready_us, early_out_lsb | 2 ramps at each of 3 corners | 41.0 min (4.7 to 9.8 min a run) |
 | current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | 1.1 min |
 | function | caval | tran, codes 1023, 0 and 512 written through caval_ctrl in bursts of two clock periods, read 2.4 ms after each write | error_mv | 3 corners | 22.5 min (5.9 to 10.5 min a run) |
 | rewrite | caval_dac | tran, ten full-scale writes 10 us apart from code 1023, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 27.8 min (8.1 to 10.5 min a run) |
@@ -118,7 +118,7 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 | flow | the routed caval_ctrl, timed by OpenROAD at the flow's slow and fast corners with the 5 % derate (benches/flow.py) | reads the router's report and times the routed database with its extracted parasitics | setup_slack_ns, hold_slack_ns, route_violations | 1 | about 2 s, and about 80 s for the flow in the build |
 | string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | not simulated in run E (see Results); DRC, LVS, extraction and the layout fault took about 2 min |
 
-Four planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the checks catch a designer's slip: the Miller capacitor drawn a tenth of its size must fail the phase margin, the ladder's top drawn with twice its segments must fail the row model_offset (it moves the window to 0.642 V to 0.857 V and the model's untrimmed offset at code 0, codes.offset_mv, with it, while every other row of the codes bench compares with the same run's taps and cancels the shift). The codes bench on a patched copy at tt, beside run C, read -107.76 mV there and met every other row of the bench, the code register cleared ahead of the synchroniser must fail the logic bench, and a tap label moved in the drawn string must fail LVS.
+Four planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the checks catch a designer's slip. The Miller capacitor drawn a tenth of its size must fail the phase margin. The ladder's top drawn with twice its segments must fail the row model_offset, because it moves the window to 0.642 V to 0.857 V and the model's untrimmed offset at code 0 (codes.offset_mv) with it, while every other row of the codes bench compares with the same run's taps and cancels the shift. The code register cleared ahead of the synchroniser must fail the logic bench, and a tap label moved in the drawn string must fail LVS.
 
 The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders of run E. signoff/caval.toml took 429.0 CPU-minutes in its benches and 18.0 in its three planted faults (the Miller capacitor fault reruns the loop bench at three corners, 11.6 minutes; the ladder fault the typical function run, 6.4; the logic fault the logic bench, 1 s), signoff/caval_string.toml well under a minute in its simulations, and the flow in the build about 1.3, so the whole sign-off came to about 450 CPU-minutes. Run E took 78 minutes on 8 cores with 7 jobs, and its user time was 447 minutes. Ten runs passed 10 minutes: five codes runs, three model runs, one function run and one rewrite run.
 
