@@ -16,7 +16,9 @@ named in each row. Run A is `signoff run signoff/caval.toml` in a fresh clone of
 (`bash .ci/run`) in a fresh clone of commit 50d3cfc (7 jobs on 8 cores). Run D is the CI
 run of commit c72be1e, stopped after its startup, function and first model runs, and run E
 the CI run of commit 73af0cc, which has the same circuits and benches. Run G is the CI run
-(`bash .ci/run`) in a fresh clone of commit 0639c47 under `taskset -c 0,1` with two jobs.
+(`bash .ci/run`) in a fresh clone of commit 085eebc with an empty HOME, 7 jobs on 8 cores.
+Run T is the same script under `taskset -c 0,1` with two jobs on commit 0639c47, stopped
+after 38 of the 90 taps runs (see the README).
 
 .. list-table::
    :header-rows: 1
@@ -365,8 +367,9 @@ the CI run of commit 73af0cc, which has the same circuits and benches. Run G is 
      - high
      - The model inside the codes sweep (E2), and the bench levers of CPU time of the
        benches, each shown at tt and ss_cold to move its figure by under 1 %.
-     - Run G, `.ci/run` in a fresh clone under `taskset -c 0,1` with two jobs. Its
-       minutes are in the README.
+     - Run T, `.ci/run` in a fresh clone under `taskset -c 0,1` with two jobs, was
+       stopped in its taps runs, and run G gives the minutes of each bench with 7 jobs.
+       Both are in the README. Open, on the pending list as cost.
    * - E4
      - Operating points that needed gmin stepping: code 0 of the codes sweep at ss_cold
        in sample 1, the function bench at ff_hot, and the model's buffer block deck at
@@ -391,7 +394,7 @@ the CI run of commit 73af0cc, which has the same circuits and benches. Run G is 
        Newton lever of the codes sweep is unproven.
      - high
      - The two-core case is measured, not scaled.
-     - Run G.
+     - Run T, stopped in its taps runs (README).
    * - F3
      - A hold released too early fails slow ramps, and one released late stops the
        startup bench's first burst.

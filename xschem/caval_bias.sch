@@ -755,4 +755,6 @@ C {capa.sym} 150 700 0 0 {name=CW6 m=1 value=20f}
 C {lab_pin.sym} 150 670 0 1 {name=l76 lab=ready}
 C {lab_pin.sym} 150 730 0 1 {name=l77 lab=vss}
 C {code.sym} 0 -600 0 0 {name=START only_toplevel=false value="* Start the beta multiplier near its working point, away from its zero-current state.
-.nodeset v(ibias)=0.58 v(diode)=0.82 v(gate)=\{vdd-0.745\}"}
+.nodeset v(ibias)=0.58 v(diode)=0.82 v(gate)=\{vdd-0.745\}
+* Start the comparator's pair below vsw, because from zero some draws at ff_hot need gmin stepping.
+.nodeset v(ctail)=\{vdd-0.8\} v(cmirror)=\{vdd-0.6\}"}

@@ -5,6 +5,7 @@
 
 * caval_bias
 .ic v(xcaval.xdac.ibias)=0 v(xcaval.xdac.xbias.diode)=0 v(xcaval.xdac.xbias.gate)=0
+.ic v(xcaval.xdac.xbias.ctail)=0 v(xcaval.xdac.xbias.cmirror)=0
 
 * caval_core
 .ic v(xcaval.xdac.xcore.tap_0_)=0 v(xcaval.xdac.xcore.tap_1024_)=0
