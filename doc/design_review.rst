@@ -16,7 +16,7 @@ named in each row. Run A is `signoff run signoff/caval.toml` in a fresh clone of
 (`bash .ci/run`) in a fresh clone of commit 50d3cfc (7 jobs on 8 cores). Run D is the CI
 run of commit c72be1e, stopped after its startup, function and first model runs, and run E
 the CI run of commit 73af0cc, which has the same circuits and benches. Run G is the CI run
-(`bash .ci/run`) in a fresh clone of commit 085eebc with an empty HOME, 7 jobs on 8 cores.
+(`bash .ci/run`) in a fresh clone of commit ae55dc6 with an empty HOME, 7 jobs on 8 cores.
 Run T is the same script under `taskset -c 0,1` with two jobs on commit 0639c47, stopped
 after 38 of the 90 taps runs (see the README).
 

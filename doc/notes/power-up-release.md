@@ -39,3 +39,7 @@ Fix: the mirror is lvt, and the vref side of the pair goes to vdd. A copy of the
 A second failure showed with a coarse time step. With 20 us steps in the 1 ms ramp at tt, ready rose at 500 us, with the supply at 0.9 V, instead of 763 us. The comparator's output cmp floated high while the core was off, and when the core started, the latch read ok before the tail and the sink had pulled cmp down.
 
 Fix: an NMOS with its gate on sense holds cmp at vss until the core runs, so that ok is low whenever the latch's other conditions become true.
+
+A third failure showed in the CI run of commit 085eebc, which was stopped after its codes runs. At ff_hot in mismatch samples 1, 3 and 5 every operating point of the codes sweep, and of the buffer's block deck, needed dynamic gmin stepping, and one sweep was still running after 25 minutes against signoff's limit of 30 for a run. The same block deck with the old caval_bias converged directly, and so did the new one with the buffer placed before the bias, so the new devices had moved the draws into a case that Newton could not start. The comparator's tail and mirror nodes started at 0 V, with 1.98 V on the gate of the vsw side of the pair.
+
+Fix: caval_bias starts the pair's tail at vdd - 0.8 V and its mirror at vdd - 0.6 V (the solution at ff_hot is 1.18 V and 1.37 V). The buffer's block decks of ff_hot samples 1, 2, 3 and 5, ss_cold sample 1 and tt sample 1 from that run then converge directly. The startup bench clears both start values with its other rest values.
