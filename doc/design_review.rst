@@ -349,10 +349,10 @@ after 38 of the 90 taps runs (see the README).
        filter with an hvt PMOS, until ready latches once the bias runs, vref is present
        and vsw has passed vref (P1 to P5). The startup bench clocks in bursts until
        ready_sync reads high, and fails unless it does before the write.
-     - startup bench, row power_on, at both ramps and every corner in run G. The same
-       run at ss_cold with the 1 ms ramp on commit 0a130de gives 3.78 LSB below tap[0];
-       runs with a 10 ms ramp at ss_cold and ff_hot give 2.14 and 1.35 LSB below it
-       (Crossings).
+     - startup bench, row power_on, at both ramps and every corner. Run G: 1.60 to
+       5.06 LSB below tap[0] in all six runs (was 69.5 LSB above at ss_cold with the 1 ms
+       ramp). Runs with a 10 ms ramp at ss_cold and ff_hot outside CI give 2.14 and
+       1.35 LSB below it (Crossings).
    * - E2
      - The model bench swept the whole DAC through the same 32 codes as the codes bench,
        at the same corner and seed, nine more whole-DAC runs.
@@ -361,7 +361,8 @@ after 38 of the 90 taps runs (see the README).
        the whole DAC, which gives the added DNL and INL and the model's agreement. The
        model bench is gone, and `make model` runs the codes bench.
      - codes bench, rows dnl_added, inl_added and model_agreement with 5 samples at each
-       corner in run G.
+       corner. Run G: added DNL at most 0.00033 LSB and added INL at most 0.0103 LSB, and
+       the model agrees with the transistors within 0.0001 to 0.0068 LSB in all 15 runs.
    * - E3
      - CI on two cores took 113.5 minutes of CI's 120 (commit 5f914ba).
      - high
@@ -378,7 +379,8 @@ after 38 of the 90 taps runs (see the README).
      - The buffer block deck feeds its input through 10 kOhm from mid-window, as the tree
        does (Buffer block run needed gmin stepping at ss_cold). The other two stay, with
        their causes on the pending list under convergence.
-     - Logs of run G.
+     - Logs of run G: every operating point converges directly, code 0 of the codes sweep
+       at ss_cold included, except the function bench's at ff_hot.
    * - F1
      - A guard that stops the model's command voids the added-linearity rows of that run
        too, and tap 512 alone misses a wrong draw about one time in five.
@@ -388,7 +390,9 @@ after 38 of the 90 taps runs (see the README).
        inl_agreement_lsb alone and the command exits 0.
      - tests/test_codes_bench.py: the same draw passes, another draw withholds the
        figure, a garbled file fails. In 20,000 draws that differ, none stayed under
-       10 uV (Tap 512 of the string block run against the whole DAC).
+       10 uV (Tap 512 of the string block run against the whole DAC). Run G: the
+       largest tap difference is 4.27 uV (ss_cold sample 3), and all 15 runs give
+       their figure.
    * - F2
      - Halving run E's CPU-minutes for two jobs does not give the two-core time, and the
        Newton lever of the codes sweep is unproven.
@@ -404,14 +408,15 @@ after 38 of the 90 taps runs (see the README).
        code 0 from vsw = 0.95 V up, and the hold releases at vsw of 1.19 V to 1.25 V.
        The startup bench polls in bursts until ready_sync reads high.
      - Release diagnostic at three corners and three ramps, and the startup runs of E1.
+       In run G ready rises 4.7 us to 26 us after a 1 us ramp and 0.66 ms to 0.90 ms into
+       a 1 ms ramp, before the first burst in every run.
    * - F4
      - After the fold no affordable fault moves a figure of the model.
      - medium
      - A row of the project's own, model_offset (codes.offset_mv within 2.5 mV at tt
        without mismatch), and the ladder fault aimed at it.
-     - The fault's patched copy at tt gives -107.8 mV against the row's 2.5 mV, while
-       every other codes row holds (run of the codes bench on the patched copy, outside
-       CI). Run G judges it in signoff.
+     - Run G: model_offset is -0.64 mV, and the ladder fault fails it at -107.8 mV while
+       every other codes row holds. The fault costs one codes run (7.4 CPU-minutes).
    * - L1
      - The tree's p-well to deep n-well junctions are simulated as capacitors, so their
        leakage from tap[1024] into tap[0] is in no figure, because the kit's pw2dn model

@@ -21,40 +21,39 @@ vdd 1.8 V --> caval_rail --> vsw (code buffers)
 The user guide, with the ports, the register interface, power-up, the error budget at the SiPM and the main curves, is the [datasheet](doc/datasheet.md).
 
 
-This version adds caval_ctrl, routed by the stock OpenROAD flow, and the caval top, and moves the function and startup benches onto caval. caval_string is simulated from its extracted layout (capacitance only) and the kit cells of caval_ctrl from theirs, in every bench. Every other block is simulated from its schematic.
+This version holds the buffer off and bypasses the rail filter at power-up until vsw is up (caval_bias), carries the model inside the codes bench, aims the ladder fault at the model's offset, and drops the operating points that the noise, loop and psrr benches solved twice. caval_string is simulated from its extracted layout (capacitance only) and the kit cells of caval_ctrl from theirs, in every bench. Every other block is simulated from its schematic.
 
-- Run E is the CI run: `bash .ci/run` in a fresh clone of commit 73af0cc beside the shared lock, with an empty HOME, 7 jobs on an 8-core machine that ran nothing else. Its configuration of the DAC failed on two rows (below), and the commit after it lists both on signoff/pending.
-- Run X is `make crossings` (Crossings) on commit 13c3f94, which has the analog circuits of run E, at five crossings of the ranges without mismatch. The function and startup benches have moved onto caval since, and the crossings were not run again.
-- Run S is `signoff sim signoff/caval_string.toml string` at each corner with 5 samples, on the drawn string alone, which has not changed since.
-- Run C is the codes bench with the model inside it, `signoff sim signoff/caval.toml codes` at tt without mismatch and at ss_cold with mismatch samples 1 and 2, on the sources of commit c32a197, two runs at a time on the shared machine. The tt run and ss_cold sample 1 ran the buffer block deck as it was before its input was fed through 10 kOhm, which moves its transfer by under 0.1 uV.
+- Run G is the CI run: `bash .ci/run` in a fresh clone of commit ae55dc6 beside the shared lock, with an empty HOME, 7 jobs on this 8-core machine with nothing else running.
+- Run T is the same script under `taskset -c 0,1` with two jobs, on commit 0639c47. It was stopped after 38 of its 90 taps runs (see Benches).
+- Run X is `make crossings` (Crossings) on commit 13c3f94, at five crossings of the ranges without mismatch. The power-up change was not run there; its own runs at the slowest ramp are in Crossings.
 
-| Row | Limit | Worst | Unit | Where | Run | Status |
-|---|---|---|---|---|---|---|
-| DNL, all 1,024 taps, with mismatch | at most 0.5 | 0.0302 | LSB | ss_cold sample 12 | E, 30 samples at each corner | met, extracted string |
-| Smallest step between adjacent taps, with mismatch | at least 0 | 0.9698 | LSB | ss_cold sample 12 | E | met, extracted string |
-| INL (endpoint fit), all 1,024 taps, with mismatch | at most 1 | 0.487 | LSB | ff_hot sample 30 (0.375 at tt, 0.378 at ss_cold) | E | met, extracted string |
-| DNL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.00068 | LSB | ss_cold | E, 5 samples at each corner | met, extracted string |
-| INL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.0125 | LSB | ss_cold | E | met, extracted string |
-| Rejection of the 1.8 V rail, 1 Hz to 10 MHz, mid-code | at least 54 | 69.5 | dB | ss_cold (70.4 at tt, 70.8 at ff_hot) | E | met |
-| Rejection, stretch | at least 66 | 69.5 | dB | ss_cold | E | met (stretch) |
-| Output noise, 1 Hz to 10 MHz, mid-code | at most 12 | 6.69 | uV | ff_hot (5.97 at tt, 5.29 at ss_cold) | E | met |
-| Output noise, stretch | at most 8 | 6.69 | uV | ff_hot | E | met (stretch) |
-| Full-scale step settles within 0.5 LSB | at most 2 | 1.546 | ms | ss_cold (1.270 at tt, 1.006 at ff_hot) | E | met |
-| Buffer phase margin | at least 55 | 66.4 | deg | ff_hot (73.6 at tt, 72.5 at ss_cold) | E | met |
-| Output at mid-code 4 ms after the supply ramp | 0.870 to 0.880 | 0.8741 | V | ss_cold | E | met at both ramps and every corner |
-| Highest output before the first accepted write, above tap[0] | at most 0.5 | 69.5 | LSB | ss_cold, 1 ms ramp (-2.06 at tt, -1.50 at ff_hot, -4.35 at ss_cold with the 1 us ramp) | E | unmet at ss_cold with the 1 ms ramp, on the pending list |
-| Current from the 1.8 V rail at mid-code | at most 60 | 25.27 | uA | tt | E | met |
-| Output error at written codes, typical corner | at most 2.5 | 0.86 | mV | tt | E | met, on caval |
-| Output error at written codes, every corner | at most 2.5 | 1.03 | mV | ss_cold (0.91 at ff_hot) | E | met, on caval |
-| Settling after ten full-scale writes 10 us apart | at most 2 | 1.512 | ms | ss_cold (1.240 at tt, 0.982 at ff_hot) | E | met |
-| Worst INL of the model against the transistors, 32 codes | at most 0.15 | 0.0132 | LSB | ss_cold sample 2 | E, 3 samples at each corner | 8 of 9 runs met; ss_cold sample 3 stopped on its tap 512 check (3.25 uV against 1 uV), on the pending list. The codes bench now carries the row with 5 samples a corner, to be run again in CI; run C gave 0.0001 at tt and 0.0048 and 0.0133 at ss_cold, with the 32 taps within 1.5 uV of the model's |
-| Model's untrimmed offset at code 0, typical corner, without mismatch | -2.5 to 2.5 | -0.635 | mV | tt | C | met, model (the transistors read -0.634) |
-| Failures of the logic bench, and unknown outputs after reset | 0 and 0 | 0 and 0 | | RTL and routed netlist | E | met |
-| Setup and hold slack at the slow and fast corners, 5 % derate | at least 0 | 9.20 and 0.136 | ns | | E | met |
-| Violations left by the router | 0 | 0 | | | E | met |
-| DNL of the drawn string alone, with mismatch | at most 0.5 | 0.0293 | LSB | ss_cold sample 4 | S | met, extracted; open in signoff (see below) |
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| DNL, all 1,024 taps, with mismatch | at most 0.5 | 0.0302 | LSB | ss_cold sample 12 (30 samples at each corner) | met, extracted string |
+| Smallest step between adjacent taps, with mismatch | at least 0 | 0.9698 | LSB | ss_cold sample 12 | met, extracted string |
+| INL (endpoint fit), all 1,024 taps, with mismatch | at most 1 | 0.487 | LSB | ff_hot sample 30 (0.375 at tt, 0.378 at ss_cold) | met, extracted string |
+| DNL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.00033 | LSB | ss_cold sample 2 (5 samples at each corner) | met, extracted string |
+| INL added by tree, buffer and filter over 32 codes | at most 0.1 | 0.0103 | LSB | ss_cold sample 2 | met, extracted string |
+| Rejection of the 1.8 V rail, 1 Hz to 10 MHz, mid-code | at least 54 | 69.5 | dB | ss_cold (70.4 at tt, 70.8 at ff_hot) | met |
+| Rejection, stretch | at least 66 | 69.5 | dB | ss_cold | met (stretch) |
+| Output noise, 1 Hz to 10 MHz, mid-code | at most 12 | 6.67 | uV | ff_hot (5.95 at tt, 5.28 at ss_cold) | met |
+| Output noise, stretch | at most 8 | 6.67 | uV | ff_hot | met (stretch) |
+| Full-scale step settles within 0.5 LSB | at most 2 | 1.542 | ms | ss_cold (1.264 at tt, 0.998 at ff_hot) | met |
+| Buffer phase margin | at least 55 | 66.4 | deg | ff_hot (73.6 at tt, 72.5 at ss_cold) | met |
+| Output at mid-code 4 ms after the supply ramp | 0.870 to 0.880 | 0.87408 to 0.87466 | V | both ramps, every corner | met |
+| Highest output before the first accepted write, above tap[0] | at most 0.5 | -1.60 | LSB | ff_hot, 1 ms ramp (-2.16 at tt, -3.72 at ss_cold, both with the 1 ms ramp) | met at both ramps and every corner |
+| Current from the 1.8 V rail at mid-code | at most 60 | 27.32 | uA | tt | met |
+| Output error at written codes, typical corner | at most 2.5 | 0.86 | mV | tt | met, on caval |
+| Output error at written codes, every corner | at most 2.5 | 1.03 | mV | ss_cold (0.91 at ff_hot) | met, on caval |
+| Settling after ten full-scale writes 10 us apart | at most 2 | 1.512 | ms | ss_cold (1.240 at tt, 0.982 at ff_hot) | met |
+| Worst INL of the model against the transistors, 32 codes | at most 0.15 | 0.0068 | LSB | ss_cold sample 2 (5 samples at each corner) | met in all 15 runs, model against extracted string |
+| Model's untrimmed offset at code 0, tt without mismatch (own row) | -2.5 to 2.5 | -0.64 | mV | tt | met, model |
+| Failures of the logic bench, and unknown outputs after reset | 0 and 0 | 0 and 0 | | RTL and routed netlist | met |
+| Setup and hold slack at the slow and fast corners, 5 % derate | at least 0 | 9.20 and 0.136 | ns | | met |
+| Violations left by the router | 0 | 0 | | | met |
+| DNL of the drawn string alone, with mismatch | at most 0.5 | 0.0302 | LSB | ss_cold sample 5 (5 samples at each corner) | met, extracted |
 
-DRC of caval_string is clean in Magic and KLayout, LVS matches in netgen, the extraction ran and the layout fault was caught in run E (`signoff run signoff/caval_string.toml`, SIGNOFF OPEN). Its row string_dnl stops in signoff before it simulates, because the string bench has no supply and the locked row gives no reason for a deck without vdd, so it stands on signoff/pending with the figures of run S. In run E signoff/caval.toml ended SIGNOFF FAIL on the model row, whose ss_cold sample 3 stopped on its tap 512 check while it was not yet on the pending list; all three of its planted faults were caught. The commit after run E lists that row, and no CI run of it was made.
+In run G both configurations end SIGNOFF PASS: signoff/caval.toml with every row met and its three planted faults caught, signoff/caval_string.toml with DRC clean in Magic and KLayout, LVS matching in netgen, its row met and its layout fault caught. The pending list still holds two items of the project's own, which no row of signoff covers: the two-core CI time (cost) and one operating point that needs gmin stepping (convergence).
 
 ## Using it
 
@@ -104,25 +103,25 @@ Each bench is a plain ngspice deck under benches/ that prints its figures as `na
 
 | Bench | Circuit | Analysis | Figures | Runs | CPU time |
 |---|---|---|---|---|---|
-| taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | 89.1 min (36 s to 102 s a run) |
-| codes | block decks of the string (with every cell that precedes it in caval_dac), two tree cells, the buffer and its noise, then caval_dac at 32 codes (benches/codes.py) | op and .noise of the blocks, the model, and one dc sweep of the whole DAC, whose taps and output give the added linearity and the transistor side of the model | dnl_added_lsb, inl_added_lsb, inl_agreement_lsb, offset_mv and gain_error_pct (the model's, untrimmed), the model's and the transistors' INL, the largest difference of the 32 taps from the model's, the tub's estimated leakage, noise | 5 samples at each of 3 corners, and once at tt without mismatch | run E, before the model joined the bench: 121.7 min for the codes deck (4.6 to 12.0 min a run) and 84.0 min for the model bench's 9 runs; to be measured again |
+| taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | 102.2 min (52 s to 104 s a run) |
+| codes | block decks of the string (with every cell that precedes it in caval_dac), two tree cells, the buffer and its noise, then caval_dac at 32 codes (benches/codes.py) | op and .noise of the blocks, the model, and one dc sweep of the whole DAC, whose taps and output give the added linearity and the transistor side of the model | dnl_added_lsb, inl_added_lsb, inl_agreement_lsb, offset_mv and gain_error_pct (the model's, untrimmed), the model's and the transistors' INL, the largest difference of the 32 taps from the model's, the tub's estimated leakage, noise | 5 samples at each of 3 corners, and once at tt without mismatch | 141.0 min (5.9 to 13.4 min a run, about 10 s of it the block runs) |
 | psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | 3.4 min |
-| noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 5 points a decade | vn_uv, density_1hz_nv | 3 corners | 20.6 min (6.2 to 7.5 min a run) |
-| settle | caval_dac | tran, all bits from 1023 to 0 and back | settle_ms | 3 corners | 6.7 min |
-| loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | 11.1 min |
-| startup | caval, vref present from t = 0, every flop of caval_ctrl at one | tran from rest, vdd ramp of 1 us and of 1 ms, clock bursts 100 us and 750 us after the ramp (a write of 512 on the first, which must be ignored), and a write of 512 1.5 ms after the ramp, which fails unless ready_sync read high before it | vout_v, ready_us, early_out_lsb | 2 ramps at each of 3 corners | 41.0 min (4.7 to 9.8 min a run) |
+| noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 5 points a decade | vn_uv, density_1hz_nv | 3 corners | 13.2 min (4.2 to 4.7 min a run) |
+| settle | caval_dac | tran, all bits from 1023 to 0 and back | settle_ms | 3 corners | 9.2 min |
+| loop | the blocks of caval_dac, Tian probe at the buffer's inverting input | ac at codes 0, 512 and 1023, 10 Hz to 100 MHz, worst margin | pm_deg | 3 corners | 11.0 min |
+| startup | caval, vref present from t = 0, every flop of caval_ctrl at one | tran from rest, vdd ramp of 1 us and of 1 ms, clock bursts 100 us and 750 us after the ramp (a write of 512 on the first, which must be ignored), and a write of 512 1.5 ms after the ramp, which fails unless ready_sync read high before it | vout_v, ready_us, early_out_lsb | 2 ramps at each of 3 corners | 56.9 min (7.1 to 13.1 min a run) |
 | current | caval_dac, code 512 | tran of 200 us, average of the last 100 us | idd_ua, iref_ua | tt | 1.1 min |
-| function | caval | tran, codes 1023, 0 and 512 written through caval_ctrl in bursts of two clock periods, read 2.4 ms after each write | error_mv | 3 corners | 22.5 min (5.9 to 10.5 min a run) |
-| rewrite | caval_dac | tran, ten full-scale writes 10 us apart from code 1023, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 27.8 min (8.1 to 10.5 min a run) |
+| function | caval | tran, codes 1023, 0 and 512 written through caval_ctrl in bursts of two clock periods, read 2.4 ms after each write | error_mv | 3 corners | 23.8 min (6.3 to 9.9 min a run) |
+| rewrite | caval_dac | tran, ten full-scale writes 10 us apart from code 1023, settling after the last | settle_ms, vsw_droop_mv | 3 corners | 33.0 min (9.7 to 12.3 min a run) |
 | logic | caval_ctrl in Icarus, RTL and the routed netlist with the kit's functional cell models (benches/logic.py) | self-checking bench against a reference model, and a reset test | failures, reset_unknowns | 1 | about 1 s |
-| flow | the routed caval_ctrl, timed by OpenROAD at the flow's slow and fast corners with the 5 % derate (benches/flow.py) | reads the router's report and times the routed database with its extracted parasitics | setup_slack_ns, hold_slack_ns, route_violations | 1 | about 2 s, and about 80 s for the flow in the build |
-| string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | not simulated in run E (see Results); DRC, LVS, extraction and the layout fault took about 2 min |
+| flow | the routed caval_ctrl, timed by OpenROAD at the flow's slow and fast corners with the 5 % derate (benches/flow.py) | reads the router's report and times the routed database with its extracted parasitics | setup_slack_ns, hold_slack_ns, route_violations | 1 | about 3 s, and about 80 s for the flow in the build |
+| string | caval_string extracted, between caval_ladder's ends (signoff/caval_string.toml) | op, all 1,025 taps written out, extractor as post script | dnl_lsb | 5 samples at each of 3 corners | 1.6 min (5 s to 10 s a run); DRC, LVS, extraction and the layout fault took about 2 min |
 
 Four planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the checks catch a designer's slip. The Miller capacitor drawn a tenth of its size must fail the phase margin. The ladder's top drawn with twice its segments must fail the row model_offset, because it moves the window to 0.642 V to 0.857 V and the model's untrimmed offset at code 0 (codes.offset_mv) with it, while every other row of the codes bench compares with the same run's taps and cancels the shift. The code register cleared ahead of the synchroniser must fail the logic bench, and a tap label moved in the drawn string must fail LVS.
 
-The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders of run E. signoff/caval.toml took 429.0 CPU-minutes in its benches and 18.0 in its three planted faults (the Miller capacitor fault reruns the loop bench at three corners, 11.6 minutes; the ladder fault the typical function run, 6.4; the logic fault the logic bench, 1 s), signoff/caval_string.toml well under a minute in its simulations, and the flow in the build about 1.3, so the whole sign-off came to about 450 CPU-minutes. Run E took 78 minutes on 8 cores with 7 jobs, and its user time was 447 minutes. Ten runs passed 10 minutes: five codes runs, three model runs, one function run and one rewrite run.
+The CPU times are the sum of each run's duration (one ngspice thread a run), from the run folders of run G. signoff/caval.toml took 394.8 CPU-minutes in its benches (61 minutes of wall time for its rows), and 16.4 CPU-minutes in its three planted faults (the Miller capacitor fault reruns the loop bench at three corners, 9.0 minutes; the ladder fault one codes run at tt, 7.4; the logic fault the logic bench, 1 s), signoff/caval_string.toml 1.6 CPU-minutes in its string runs and about 2 minutes of DRC, LVS and extraction, and the flow in the build about 1.3, so the whole sign-off came to about 414 CPU-minutes. Run G took 72.7 minutes in all (4,364 s), with 7 jobs on 8 cores.
 
-The count does not close, against 180 CPU-minutes and no run over 10 minutes. On two cores the sign-off would need about 230 minutes, over CI's 120. Every whole-DAC run spends 40 s to 60 s building the kit's instance models before it solves anything, which grows faster than the number of MOSFETs and resistors (CPU time of the benches, Model building); taps, codes and the model bench's sweep of the whole DAC are 66 % of the total. A whole-DAC run holds about 2.7 GB, which is why `make test` runs 7 jobs (SIGNOFF_JOBS).
+The two-core target is not met, and this version has no two-core measurement. Run T, `.ci/run` under `taskset -c 0,1` with two jobs, took 17 minutes for 38 of the 90 taps runs, 56 s a run once the first runs were past, against 30 s a run in the two-core measurement of commit 5f914ba, so this machine ran about 1.9 times slower that day, and the run would have outlasted the session. It was stopped there. An estimate, not a measurement, scales run G's bench CPU time by the ratio of seven jobs to two on this machine (taps 75 s against 56 s a run) and by the ratio of wall time to bench CPU time of the 5f914ba measurement (104 minutes for 194 CPU-minutes). It gives about 170 minutes on two cores of this machine as it ran that day, and about 90 minutes, faults and build included, on the machine of the 5f914ba measurement, against the 100-minute target. The levers left are the window ladder's 1,946 segments (about 20 s of set-up in every whole-DAC run), fewer Newton iterations a code in the codes sweep (unproven), and the startup bench's 5 us steps in the 1 ms ramp (CPU time of the benches). A whole-DAC run holds about 2.7 GB, which is why `make test` runs 7 jobs (SIGNOFF_JOBS).
 
 ## Layout
 

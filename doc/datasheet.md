@@ -54,39 +54,40 @@ The clock can stop between writes. A burst of two periods is enough for a write 
 
 ## Characteristics
 
-Every figure below is from run E, the CI run (`bash .ci/run`) of commit 73af0cc, at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 80 C, resistors and capacitors low), with vref at 1.2 V. Transistor figures are simulated with caval_string extracted from its layout (capacitance only), the kit cells of caval_ctrl extracted from theirs, and every other analog block from its schematic. Where a row takes mismatch samples, the worst sample is given. The model's figures come from the model bench of the same run, and the logic's from Icarus and the OpenROAD flow.
+Every figure below is from run G, the CI run (`bash .ci/run`) of commit ae55dc6, at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 80 C, resistors and capacitors low), with vref at 1.2 V. Transistor figures are simulated with caval_string extracted from its layout (capacitance only), the kit cells of caval_ctrl extracted from theirs, and every other analog block from its schematic. Where a row takes mismatch samples, the worst sample is given. The model's figures come from the codes bench of the same run, and the logic's from Icarus and the OpenROAD flow.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Unit | From |
 |---|---|---|---|---|---|---|
 | DNL, all 1,024 taps, 30 samples | at most 0.5 | 0.0299 | 0.0302 | 0.0297 | LSB | extracted string |
 | Smallest step between taps, 30 samples | at least 0 | 0.970 | 0.970 | 0.970 | LSB | extracted string |
 | INL, endpoint fit, all 1,024 taps, 30 samples | at most 1 | 0.375 | 0.378 | 0.487 | LSB | extracted string |
-| DNL added over 32 codes, 5 samples | at most 0.1 | 0.00003 | 0.00068 | 0.00002 | LSB | extracted string |
-| INL added over 32 codes, 5 samples | at most 0.1 | 0.0066 | 0.0125 | 0.0060 | LSB | extracted string |
+| DNL added over 32 codes, 5 samples | at most 0.1 | 0.00003 | 0.00033 | 0.00003 | LSB | extracted string |
+| INL added over 32 codes, 5 samples | at most 0.1 | 0.0070 | 0.0103 | 0.0064 | LSB | extracted string |
 | Rejection of the 1.8 V rail, 1 Hz to 10 MHz, code 512 | at least 54 (66 stretch) | 70.4 | 69.5 | 70.8 | dB | schematic |
-| Output noise, 1 Hz to 10 MHz, code 512, from .noise | at most 12 (8 stretch) | 5.97 | 5.29 | 6.69 | uV rms | schematic |
-| Full-scale settling to 0.5 LSB | at most 2 | 1.270 | 1.546 | 1.006 | ms | schematic |
+| Output noise, 1 Hz to 10 MHz, code 512, from .noise | at most 12 (8 stretch) | 5.95 | 5.28 | 6.67 | uV rms | schematic |
+| Full-scale settling to 0.5 LSB | at most 2 | 1.264 | 1.542 | 0.998 | ms | schematic |
 | Settling after ten full-scale writes 10 us apart | at most 2 | 1.240 | 1.512 | 0.982 | ms | schematic |
 | Buffer phase margin, worst of codes 0, 512, 1023 | at least 55 | 73.6 | 72.5 | 66.4 | deg | schematic |
 | Output 4 ms after a supply ramp of 1 us and of 1 ms, code 512 | 0.870 to 0.880 | 0.8743 | 0.8741 | 0.8747 | V | schematic |
-| Highest output before the first write, above tap[0], worse ramp | at most 0.5 | -2.06 | 69.5 (unmet, 1 ms ramp) | -1.50 | LSB | schematic |
-| Supply current, idle, code 512 | at most 60 | 25.27 | | | uA | schematic |
+| Highest output before the first write, above tap[0], worse ramp | at most 0.5 | -2.16 | -3.72 | -1.60 | LSB | schematic |
+| Supply current, idle, code 512 | at most 60 | 27.32 | | | uA | schematic |
 | Output error at written codes 1023, 0 and 512 | at most 2.5 | 0.86 | 1.03 | 0.91 | mV | schematic |
-| Model's worst INL at the 32 codes against the transistors, 3 samples | at most 0.15 | 0.0028 | 0.0132 (sample 3 stopped, see below) | 0.0025 | LSB | model |
+| Model's worst INL at the 32 codes against the transistors, 5 samples | at most 0.15 | 0.0026 | 0.0068 | 0.0020 | LSB | model |
+| Model's untrimmed offset at code 0, no mismatch | -2.5 to 2.5 | -0.64 | | | mV | model |
 | Logic bench failures, RTL and routed netlist | 0 | 0 | | | | Icarus |
 | Unknown outputs after reset | 0 | 0 | | | | Icarus |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 9.20 | | | ns | OpenROAD |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.136 | | | ns | OpenROAD |
 | Violations left by the router | 0 | 0 | | | | OpenROAD |
-| DNL of the drawn string alone, 5 samples | at most 0.5 | 0.029 (run S) | | | LSB | extracted string |
+| DNL of the drawn string alone, 5 samples | at most 0.5 | 0.0300 | 0.0302 | 0.0299 | LSB | extracted string |
 
-Two rows are unmet. At ss_cold with the 1 ms ramp the output passes tap[0] by 17 mV at the end of the ramp (see Power-up). At ss_cold in mismatch sample 3 the model bench stops because tap 512 of its string block run lies 3.25 uV from the whole DAC's, against its own bound of 1 uV, which sits near the solver's error; the model's INL in that sample agrees within 0.0016 LSB. The string's own row is met when run by itself (run S, 0.029 LSB) but stops in sign-off before it simulates, because its bench has no supply.
+Every row of the table is met. The string's own row comes from signoff/caval_string.toml in the same run.
 
-The buffer and the filter add an offset of -2.2 mV to +1.8 mV to the selected tap over the five mismatch samples at each corner (the buffer's input pair), and a gain error of -0.06 % to -0.10 % (mostly the filter's divider against the pin's 1 GOhm), as the codes bench measures them between the output and its own taps. The reference draws 0.98 uA from vref at tt.
+The buffer and the filter add an offset of -2.6 mV to +0.2 mV to the selected tap over the five mismatch samples at each corner and the run at tt without mismatch (the buffer's input pair), and a gain error of -0.06 % to -0.09 % (mostly the filter's divider against the pin's 1 GOhm), as the codes bench of run G measures them between the output and its own taps. The reference draws 0.98 uA from vref at tt.
 
 ## Curves
 
-The curves come from run E (`make plots RUN=build/signoff/caval` in its clone draws them from its run folder). They are simulated on the schematic of every analog block but caval_string, which is extracted from its layout, and on the routed caval_ctrl with the kit cells extracted.
+The curves come from run G (`make plots RUN=build/signoff/caval` in its clone draws them from its run folder). They are simulated on the schematic of every analog block but caval_string, which is extracted from its layout, and on the routed caval_ctrl with the kit cells extracted.
 
 ![DNL and INL against code for the sample with the worst INL](img/linearity.png)
 
@@ -100,12 +101,12 @@ The curves come from run E (`make plots RUN=build/signoff/caval` in its clone dr
 
 The code register holds code 0, the lowest SiPM bias, from the moment the supply rises, whatever state its flops wake in. Until ready rises, caval_bias holds the buffer off with its output at vss and bypasses the rail filter, so that vsw, the code buffers' supply, follows vdd. ready latches high once the bias current is established, vref is present and vsw has passed vref, and it falls again only if the bias or vref is lost. While ready is low it clears the synchroniser and, through ready_sync, the register. The output therefore stays at vss until vsw is up and the tree passes tap[0], then climbs through the post-filter to V(tap[0]) from below, and stays below V(tap[0]) until the first accepted write for any supply ramp. rst_n is not needed at power-up, and it can clear the code at any time.
 
-ready rises once vsw passes about 1.2 V. In a fast ramp that is 6 us to 27 us after the ramp, while the bypass charges the rail's reservoir. In a slow ramp it is when vdd itself passes 1.2 V to 1.5 V (release diagnostic on commit 0a130de, schematic, Release level of the power-up hold). vref must be present before or with vdd. A reference that comes up later keeps the buffer held until it passes about one transistor threshold.
+ready rises once vsw passes about 1.2 V. In a fast ramp that is 6 us to 27 us after the ramp, while the bypass charges the rail's reservoir. In a slow ramp it is when vdd itself passes 1.2 V to 1.5 V (release diagnostic on commit 0a130de, schematic, Release level of the power-up hold). In the 1 ms ramp the output rises to about 0.1 V at ff_hot and 0.04 V at tt while the supply is near 0.6 V, before the hold's switches conduct, and returns to vss, far below tap[0]. vref must be present before or with vdd. A reference that comes up later keeps the buffer held until it passes about one transistor threshold.
 
 A host should power up as follows:
 
-1. Ramp vdd with vref present (ramps of 1 us and 1 ms are simulated).
-2. Run the clock in bursts of two periods until ready_sync reads high. ready rises within 1.5 us of the start of a 1 us ramp (run E: 0.97 us at ff_hot, 1.13 us at tt, 1.43 us at ss_cold) and 0.45 ms to 0.62 ms into a 1 ms ramp.
+1. Ramp vdd with vref present (ramps of 1 us, 1 ms and 10 ms are simulated).
+2. Run the clock in bursts of two periods until ready_sync reads high. ready rises 4.7 us to 26 us after the start of a 1 us ramp (run G: 4.7 us at ff_hot, 9.6 us at tt, 26.0 us at ss_cold), and 0.66 ms to 0.90 ms into a 1 ms ramp, once vsw passes vref.
 3. Write the code with a burst of two periods, we high for the second edge.
 4. Allow 2 ms for the output to settle before the regulator's output is used.
 
@@ -117,7 +118,7 @@ Offset and gain error are reported untrimmed. They come from the window ladder (
 
 ## Error budget at the SiPM
 
-The regulator multiplies every error and the noise of the reference by its gain. The table gives the model's figures (Error and noise model, run M: the model bench at each corner with mismatch sample 1, its parameters from the block runs of that run). The untrimmed error is the worst distance from 0.750 V + code x 244.14 uV over all 1,024 codes, and the calibrated error is what remains once offset and gain are calibrated, the worst INL over all codes. The noise is integrated from 1 Hz to 10 MHz at mid-code.
+The regulator multiplies every error and the noise of the reference by its gain. The table gives the model's figures (Error and noise model, run M: the model bench, before the model moved into the codes bench, at each corner with mismatch sample 1, its parameters from the block runs of that run). The untrimmed error is the worst distance from 0.750 V + code x 244.14 uV over all 1,024 codes, and the calibrated error is what remains once offset and gain are calibrated, the worst INL over all codes. The noise is integrated from 1 Hz to 10 MHz at mid-code.
 
 | Corner | At out: untrimmed, calibrated, noise | At the SiPM, gain 30: untrimmed, calibrated, noise | At the SiPM, gain 50: untrimmed, calibrated, noise |
 |---|---|---|---|
