@@ -65,6 +65,10 @@ rpin out 0 1g
 * start the buffer and the filter at mid-window, as caval_dac does
 .nodeset v(tap)=0.875 v(buffer)=0.875 v(out)=0.875
 
+* start values of the blocks
+.include $ROOT/benches/include/start_rail.sp
+.include $ROOT/benches/include/start_blocks.sp
+
 * Tian probe: series voltage and shunt current at the inverting input
 vprobe feedback buffer dc 0 ac 0
 iprobe 0 feedback dc 0 ac 0

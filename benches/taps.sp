@@ -41,6 +41,9 @@ xbuf9 code9 s9 sb9 vsw 0 caval_codebuf
 xcore vref 0 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 y caval_core
 cy y 0 0.6p
 
+* start values of the rail
+.include $ROOT/benches/include/start_rail.sp
+
 .control
 
 * save only the taps and the checked nodes, because every lookup searches the saved vectors

@@ -51,10 +51,30 @@ def ports(cell):
     pytest.fail(f"no subcircuit {cell}")
 
 
+def include_nodesets(name):
+    """Start values of a bench include, as node to value."""
+    text = (ROOT / "benches/include" / name).read_text()
+    return dict(re.findall(r"v\(([^)]+)\)=(\S+)", "\n".join(l for l in text.splitlines() if l.startswith(".nodeset"))))
+
+
+def test_drawn_cells_carry_no_start_values():
+    for cell in ["caval_bias", "caval_ota", "caval_filter", "caval_rail"]:
+        assert not nodesets(cell), f"{cell} holds start values, which its extraction would lose"
+
+
+def test_start_values_agree_across_the_bench_includes():
+    dac = include_nodesets("start_dac.sp")
+    caval = include_nodesets("start_caval.sp")
+    blocks = include_nodesets("start_blocks.sp")
+    rail = include_nodesets("start_rail.sp")
+    print(f"start values: {len(dac)} in caval_dac, {len(blocks)} of the blocks, {len(rail)} of the rail")
+    assert caval == {f"xcaval.{node}": value for node, value in dac.items()}
+    assert {f"xdac.{node}": value for node, value in blocks.items()} | {"xdac.vsw": rail["vsw"]} == dac
+
+
 def test_runs_from_rest_clear_every_start_value():
     # instance path of each cell below caval_dac in the caval benches, and the cell of each level
-    paths = {"caval_dac": [], "caval_bias": ["xbias"], "caval_core": ["xcore"], "caval_ota": ["xota"],
-             "caval_rail": ["xrail"], "caval_tree": ["xcore", "xtree"]}
+    paths = {"caval_dac": [], "caval_core": ["xcore"], "caval_tree": ["xcore", "xtree"]}
     levels = {(): "caval_dac", ("xcore",): "caval_core"}
     holding = {path.stem for path in BUILD.glob("caval_*.spice") if nodesets(path.stem)}
     assert holding <= set(paths), f"start values in {sorted(holding - set(paths))}"
@@ -71,8 +91,9 @@ def test_runs_from_rest_clear_every_start_value():
         return net(path[:-1], parent, line[1 + names.index(node)])
 
     expected = {net(path, cell, node) for cell, path in paths.items() for node in nodesets(cell)}
+    expected |= set(include_nodesets("start_caval.sp"))
 
-    # every cell's start values, and only those, are cleared
+    # every cell's start values and every start value of the bench include, and only those, are cleared
     rest = (ROOT / "benches/include/rest.sp").read_text()
     cleared = dict(re.findall(r"v\(([^)]+)\)=(\S+)", rest))
     print(f"rest: {len(cleared)} nodes cleared of {len(expected)} start values")

@@ -29,5 +29,3 @@ C {lab_pin.sym} 420 0 0 0 {name=l11 lab=vss}
 C {capa.sym} 600 0 0 0 {name=CWV m=1 value=100f}
 C {lab_pin.sym} 600 -30 0 0 {name=l12 lab=vsw}
 C {lab_pin.sym} 600 30 0 0 {name=l13 lab=vss}
-C {code.sym} 0 -400 0 0 {name=START only_toplevel=false value="* Start the rail up, because from zero the reservoir, its diode and the code buffers stall Newton.
-.nodeset v(vsw)=\{vdd\}"}

@@ -63,6 +63,10 @@ rpin out 0 1g
 * start the buffer and the filter at mid-window, as caval_dac does
 .nodeset v(tap)=0.875 v(buffer)=0.875 v(out)=0.875
 
+* start values of the blocks
+.include $ROOT/benches/include/start_rail.sp
+.include $ROOT/benches/include/start_blocks.sp
+
 .save v(out) v(ready) v(ibias) v(vsw)
 
 .csparam supply = {vdd}

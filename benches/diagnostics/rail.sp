@@ -29,6 +29,7 @@ cya ya 0 0.6p
 
 * copy B: through caval_rail
 xrail vdd vswb 0 caval_rail
+.nodeset v(vswb)={vdd}
 xbufb0 code0 sb0 sbb0 vswb 0 caval_codebuf
 xbufb1 code0 sb1 sbb1 vswb 0 caval_codebuf
 xbufb2 code0 sb2 sbb2 vswb 0 caval_codebuf

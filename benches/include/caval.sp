@@ -7,6 +7,7 @@
 .include $ROOT/spice/caval_dac.spice
 .include $ROOT/build/caval_ctrl.spice
 .include $ROOT/spice/caval.spice
+.include $ROOT/benches/include/start_caval.sp
 
 * logic inputs through the bench's source impedance
 rclk drive_clk clk 1k

@@ -4,6 +4,7 @@
 .include $ROOT/build/caval_tree.spice
 .include $ROOT/build/caval_core.spice
 .include $ROOT/spice/caval_dac.spice
+.include $ROOT/benches/include/start_dac.sp
 
 * code bits through the bench's source impedance
 rcode0 bit0 code0 1k

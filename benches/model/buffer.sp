@@ -38,6 +38,9 @@ vinput source path dc 0 ac 1
 rpath path input 10k
 .nodeset v(input)=0.875 v(buffer)=0.875 v(out)=0.875
 
+* start values of the blocks
+.include $ROOT/benches/include/start_blocks.sp
+
 .control
 save v(input) v(buffer) v(out) v(ready) v(ibias) v(vdd) i(vinput)
 

@@ -36,6 +36,9 @@ vinput input 0 dc {(window_low + window_high) / 2} ac 1
 * start the buffer and the filter at mid-window, as caval_dac does
 .nodeset v(buffer)=0.875 v(out)=0.875
 
+* start values of the blocks
+.include $ROOT/benches/include/start_blocks.sp
+
 .control
 op
 

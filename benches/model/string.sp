@@ -100,6 +100,9 @@ xstring tap_1024_ tap_1023_ tap_1022_ tap_1021_ tap_1020_ tap_1019_ tap_1018_ ta
 + tap_22_ tap_21_ tap_20_ tap_19_ tap_18_ tap_17_ tap_16_ tap_15_ tap_14_ tap_13_ tap_12_ tap_11_ tap_10_ tap_9_ tap_8_
 + tap_7_ tap_6_ tap_5_ tap_4_ tap_3_ tap_2_ tap_1_ tap_0_ 0 caval_string
 
+* start values of the rail
+.include $ROOT/benches/include/start_rail.sp
+
 * taps are read to well under 1 uV
 .options reltol=1e-7 vntol=1e-9
 
