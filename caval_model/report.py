@@ -7,13 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, dac, linearity, noise, spread, string, tub, wiring
+from . import blocks, dac, linearity, noise, pair, spread, string, tub, wiring
 from .runs import RunError, run_temperature
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 GAINS = [30, 50]
 SEEDS = 10000
 SLOPE = 1e-5
+PAIR_GRADIENT = 1e-6
 NOMINAL_UNIT = 243.0
 
 
@@ -98,6 +99,18 @@ def corner_figures(folder, jumps):
         "filter_kohm": parameters.filter_resistance / 1e3,
         "capacitance_pf": parameters.capacitance * 1e12,
     }
+
+
+def pair_table(layout):
+    """Offset of a 1 mV/mm threshold gradient, drawn pair against side by side, at each corner's temperature."""
+    first, second = pair.read_placement(Path(layout) / "caval_ota.placement")
+    side_first, side_second = pair.side_by_side(first, second)
+    rows = ["| Corner | Temperature, C | Drawn, common centroid, uV | Side by side, uV |", "|---|---|---|---|"]
+    for corner, temperature in (("tt", 27.0), ("ss_cold", -40.0), ("ff_hot", 80.0)):
+        drawn = pair.worst_offset(first, second, PAIR_GRADIENT, temperature)[0]
+        side = pair.worst_offset(side_first, side_second, PAIR_GRADIENT, temperature)[0]
+        rows.append(f"| {corner} | {temperature:.0f} | {abs(drawn) * 1e6:.2e} | {abs(side) * 1e6:.2f} |")
+    return "\n".join(rows)
 
 
 def write(roots, layout, run_name):
@@ -218,6 +231,16 @@ def write(roots, layout, run_name):
         "the jumps out. The yield above adds them.")
     add("")
 
+    # gradient of the drawn input pair
+    add("## Gradient offset of the drawn input pair")
+    add("")
+    add("The pair's placement is read from the OTA's layout script output (build/layout/caval_ota.placement), one "
+        "gate centre a finger. A linear gradient of threshold of 1 mV/mm is laid across the pair in the direction "
+        "that gives the largest offset, and each device's threshold is that of its fingers in parallel in weak "
+        "inversion. The same fingers side by side in one row, M1's all left of M2's, are the comparison.")
+    add("")
+    add(pair_table(layout))
+    add("")
     # offset, gain and the SiPM
     add("## Offset, gain and the error at the SiPM")
     add("")
