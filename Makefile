@@ -12,13 +12,19 @@ FLOW_SOURCES := flow/run.sh flow/config.mk flow/caval_ctrl.sdc flow/post_cts.tcl
 
 
 BENCHES := taps codes psrr noise settle loop startup current function rewrite logic flow
-SIGNOFF_JOBS ?= 7
+# One signoff job a core, and no more whole-DAC runs than memory holds at about 3 GB each
+CORES := $(shell nproc)
+MEMORY_JOBS := $(shell awk '/^MemTotal/ {print int($$2 / 3145728)}' /proc/meminfo)
+SIGNOFF_JOBS ?= $(shell jobs=$(CORES); [ $(MEMORY_JOBS) -lt $$jobs ] && jobs=$(MEMORY_JOBS); [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 
-.PHONY: all netlists layout flow layout-plot plots sim test diagnostics smoke crossings model clean
+.PHONY: all jobs netlists layout flow layout-plot plots sim test diagnostics smoke dips crossings model clean
 
 all: netlists layout flow
 
 netlists: $(NETLISTS)
+
+jobs:
+	@echo $(SIGNOFF_JOBS)
 
 # leaf cells
 $(LEAVES:%=build/%.spice): build/%.spice: xschem/%.sch xschem/%.sym | build/xschem-home/.xschem
@@ -34,15 +40,15 @@ $(LEVELS:%=build/%.spice): build/%.spice: xschem/%.sch xschem/%.sym $(LEAVES:%=x
 build/xschem-home/.xschem:
 	mkdir -p $@ build/levels
 
-# drawn string: GDS, placement and jump report
-layout: build/layout/caval_string.gds
+# drawn blocks, one Magic script each: GDS and the script's reports (placement, jumps)
+DRAWN := caval_string caval_ota caval_filter caval_bias
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/caval_string.gds: layout/caval_string.tcl
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && $(MAGIC) $(CURDIR)/layout/caval_string.tcl < /dev/null > magic.log 2>&1 \
-	  || { tail -5 magic.log; exit 1; }
-	@sed -n '/^jump/p' build/layout/magic.log
-	@test -s $@ || { tail -5 build/layout/magic.log; echo "layout: magic wrote no GDS"; exit 1; }
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout && rm -f build/layout/$*.*
+	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -5 $*.log; exit 1; }
+	@sed -n '/^\(jump\|area\)/p' build/layout/$*.log
+	@test -s $@ || { tail -5 build/layout/$*.log; echo "layout: magic wrote no GDS for $*"; exit 1; }
 
 # caval_ctrl through the stock OpenROAD flow, then its routed netlist as SPICE with wire loads
 flow: build/caval_ctrl.spice build/caval_ctrl_ones.ic
@@ -54,9 +60,11 @@ build/caval_ctrl.spice build/caval_ctrl_ones.ic &: flow/netlist_to_spice.py buil
 	python3 flow/netlist_to_spice.py build/flow/caval_ctrl.v build/flow/caval_ctrl.def build/flow/caval_ctrl.spef \
 	  $(KIT_SPICE) build/caval_ctrl.spice --ones build/caval_ctrl_ones.ic
 
-# plot of the drawn string, committed
+# plots of the drawn blocks, committed
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/caval_string.gds doc/img/caval_string.png
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds doc/img/$$cell.png || exit 1; \
+	done
 
 # datasheet curves from a signoff run folder, committed
 RUN ?= build/signoff/caval
@@ -81,6 +89,11 @@ diagnostics: netlists layout
 smoke: netlists layout flow
 	signoff sim benches/diagnostics/smoke.toml smoke --corner tt --out build/signoff/smoke
 
+# outside CI: caval at code 1023 through supply dips of 100 us to four levels, at three corners
+dips: netlists layout flow
+	signoff sim benches/diagnostics/smoke.toml dip --corner tt,ss_cold,ff_hot --at dip_v=1.2,0.9,0.6,0 \
+	  -j $(SIGNOFF_JOBS) --out build/signoff/dips
+
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high,ss_cold_high,ss_hot_low
 crossings: netlists layout flow
@@ -101,7 +114,9 @@ model: netlists layout
 test: netlists layout flow
 	python3 -m pytest -q
 	status=0; signoff run signoff/caval.toml -j $(SIGNOFF_JOBS) || status=$$?; \
-	  signoff run signoff/caval_string.toml -j $(SIGNOFF_JOBS) || status=$$?; \
+	  for block in caval_string caval_ota caval_filter caval_bias; do \
+	    signoff run signoff/$$block.toml -j $(SIGNOFF_JOBS) || status=$$?; \
+	  done; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

@@ -70,10 +70,10 @@ C {lab_pin.sym} -20 100 0 0 {name=l11 lab=diode}
 C {lab_pin.sym} 20 100 0 1 {name=l12 lab=vss}
 T {1/8, strong inversion (Vov 0.28 V), constant gm} 110 80 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MN2
-W=4
+W=1
 L=8
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -87,12 +87,48 @@ C {lab_pin.sym} 620 70 0 1 {name=l13 lab=gate}
 C {lab_pin.sym} 620 130 0 1 {name=l14 lab=degen}
 C {lab_pin.sym} 580 100 0 0 {name=l15 lab=diode}
 C {lab_pin.sym} 620 100 0 1 {name=l16 lab=vss}
-T {4x MN1} 710 80 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 640 300 0 0 {name=RB L=280 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 640 270 0 1 {name=l17 lab=degen}
-C {lab_pin.sym} 640 330 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 620 300 0 0 {name=l19 lab=vss}
-T {132 kOhm, 280 um of 0.69 um poly: 1.0 uA at tt} 730 280 0 0 0.18 0.18 {}
+T {4 units of MN1, drawn as four fingers: the binned models make one 4 um device stronger} 710 80 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3640 300 0 0 {name=RB1 L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3640 270 0 1 {name=lr1 lab=degen}
+C {lab_pin.sym} 3640 330 0 1 {name=lr2 lab=rb1}
+C {lab_pin.sym} 3620 300 0 0 {name=lb1 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3640 380 0 0 {name=RB2 L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3640 350 0 1 {name=lr3 lab=rb1}
+C {lab_pin.sym} 3640 410 0 1 {name=lr4 lab=rb2}
+C {lab_pin.sym} 3620 380 0 0 {name=lb2 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3640 460 0 0 {name=RB3 L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3640 430 0 1 {name=lr5 lab=rb2}
+C {lab_pin.sym} 3640 490 0 1 {name=lr6 lab=rb3}
+C {lab_pin.sym} 3620 460 0 0 {name=lb3 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3640 540 0 0 {name=RB4 L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3640 510 0 1 {name=lr7 lab=rb3}
+C {lab_pin.sym} 3640 570 0 1 {name=lr8 lab=rb4}
+C {lab_pin.sym} 3620 540 0 0 {name=lb4 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3640 620 0 0 {name=RB5 L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3640 590 0 1 {name=lr9 lab=rb4}
+C {lab_pin.sym} 3640 650 0 1 {name=lr10 lab=rb5}
+C {lab_pin.sym} 3620 620 0 0 {name=lb5 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3640 700 0 0 {name=RB6 L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3640 670 0 1 {name=lr11 lab=rb5}
+C {lab_pin.sym} 3640 730 0 1 {name=lr12 lab=rb6}
+C {lab_pin.sym} 3620 700 0 0 {name=lb6 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3640 780 0 0 {name=RB7 L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3640 750 0 1 {name=lr13 lab=rb6}
+C {lab_pin.sym} 3640 810 0 1 {name=lr14 lab=rb7}
+C {lab_pin.sym} 3620 780 0 0 {name=lb7 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3640 860 0 0 {name=RB8 L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3640 830 0 1 {name=lr15 lab=rb7}
+C {lab_pin.sym} 3640 890 0 1 {name=lr16 lab=rb8}
+C {lab_pin.sym} 3620 860 0 0 {name=lb8 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3640 940 0 0 {name=RB9 L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3640 910 0 1 {name=lr17 lab=rb8}
+C {lab_pin.sym} 3640 970 0 1 {name=lr18 lab=rb9}
+C {lab_pin.sym} 3620 940 0 0 {name=lb9 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3640 1020 0 0 {name=RB10 L=24 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3640 990 0 1 {name=lr19 lab=rb9}
+C {lab_pin.sym} 3640 1050 0 1 {name=lr20 lab=vss}
+C {lab_pin.sym} 3620 1020 0 0 {name=lb10 lab=vss}
+T {RB: ten segments of 0.69 um poly in series, as drawn, each with its own end contacts: 1.0 uA at tt} 3730 280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MP3
 W=2
 L=4
@@ -723,38 +759,3 @@ C {lab_pin.sym} 2980 600 0 0 {name=l979 lab=ready}
 C {lab_pin.sym} 3020 600 0 1 {name=l980 lab=vdd}
 T {hvt 1/1: tens of uA charge the 500 pF reservoir at ss_cold,
 and off it leaks far below the 9.6 MOhm filter resistor at ff_hot} 3110 580 0 0 0.18 0.18 {}
-C {capa.sym} 240 700 0 0 {name=CW7 m=1 value=20f}
-C {lab_pin.sym} 240 670 0 1 {name=l981 lab=hold}
-C {lab_pin.sym} 240 730 0 1 {name=l982 lab=vss}
-C {capa.sym} 330 700 0 0 {name=CW8 m=1 value=10f}
-C {lab_pin.sym} 330 670 0 1 {name=l983 lab=cmp}
-C {lab_pin.sym} 330 730 0 1 {name=l984 lab=vss}
-C {capa.sym} 420 700 0 0 {name=CW9 m=1 value=10f}
-C {lab_pin.sym} 420 670 0 1 {name=l985 lab=refsense}
-C {lab_pin.sym} 420 730 0 1 {name=l986 lab=vss}
-C {capa.sym} 510 700 0 0 {name=CW10 m=1 value=10f}
-C {lab_pin.sym} 510 670 0 1 {name=l987 lab=ok}
-C {lab_pin.sym} 510 730 0 1 {name=l988 lab=vss}
-T {estimated wire loads} -600 620 0 0 0.25 0.25 {}
-C {capa.sym} -300 700 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} -300 670 0 1 {name=l66 lab=gate}
-C {lab_pin.sym} -300 730 0 1 {name=l67 lab=vss}
-C {capa.sym} -210 700 0 0 {name=CW2 m=1 value=20f}
-C {lab_pin.sym} -210 670 0 1 {name=l68 lab=diode}
-C {lab_pin.sym} -210 730 0 1 {name=l69 lab=vss}
-C {capa.sym} -120 700 0 0 {name=CW3 m=1 value=20f}
-C {lab_pin.sym} -120 670 0 1 {name=l70 lab=degen}
-C {lab_pin.sym} -120 730 0 1 {name=l71 lab=vss}
-C {capa.sym} -30 700 0 0 {name=CW4 m=1 value=10f}
-C {lab_pin.sym} -30 670 0 1 {name=l72 lab=sense}
-C {lab_pin.sym} -30 730 0 1 {name=l73 lab=vss}
-C {capa.sym} 60 700 0 0 {name=CW5 m=1 value=50f}
-C {lab_pin.sym} 60 670 0 1 {name=l74 lab=ibias}
-C {lab_pin.sym} 60 730 0 1 {name=l75 lab=vss}
-C {capa.sym} 150 700 0 0 {name=CW6 m=1 value=20f}
-C {lab_pin.sym} 150 670 0 1 {name=l76 lab=ready}
-C {lab_pin.sym} 150 730 0 1 {name=l77 lab=vss}
-C {code.sym} 0 -600 0 0 {name=START only_toplevel=false value="* Start the beta multiplier near its working point, away from its zero-current state.
-.nodeset v(ibias)=0.58 v(diode)=0.82 v(gate)=\{vdd-0.745\}
-* Start the comparator's pair below vsw, because from zero some draws at ff_hot need gmin stepping.
-.nodeset v(ctail)=\{vdd-0.8\} v(cmirror)=\{vdd-0.6\}"}

@@ -28,9 +28,3 @@ C {lab_pin.sym} 280 -100 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=108 spiceprefix=X}
 C {lab_pin.sym} 400 -130 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 400 -70 0 0 {name=l14 lab=vss}
-C {capa.sym} 500 -100 0 0 {name=CW1 m=1 value=50f}
-C {lab_pin.sym} 500 -130 0 0 {name=l15 lab=in}
-C {lab_pin.sym} 500 -70 0 0 {name=l16 lab=vss}
-C {capa.sym} 600 -100 0 0 {name=CW2 m=1 value=100f}
-C {lab_pin.sym} 600 -130 0 0 {name=l17 lab=out}
-C {lab_pin.sym} 600 -70 0 0 {name=l18 lab=vss}

@@ -125,7 +125,7 @@ T {matches M1} 710 80 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -150 0 0 {name=M3
 W=4
 L=4
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -140,12 +140,12 @@ C {lab_pin.sym} 620 -120 0 1 {name=l26 lab=mirror}
 C {lab_pin.sym} 620 -180 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 580 -150 0 0 {name=l28 lab=mirror}
 C {lab_pin.sym} 620 -150 0 1 {name=l29 lab=vdd}
-T {4/4 lvt, strong inversion: gm 20 uS, load noise 6 nV/rtHz
+T {4/4 lvt as two 2 um fingers, interdigitated with M4: gm 20 uS, load noise 6 nV/rtHz
 small gate keeps the mirror pole clear of the crossover} 710 -170 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=M4
 W=4
 L=4
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -179,14 +179,14 @@ C {lab_pin.sym} 1420 -120 0 1 {name=l34 lab=out}
 C {lab_pin.sym} 1420 -180 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1380 -150 0 0 {name=l36 lab=first}
 C {lab_pin.sym} 1420 -150 0 1 {name=l37 lab=vdd}
-T {16/4, four M3 fingers: 14 uA at the M3 density,
-so no systematic offset} 1510 -170 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1000 0 0 0 {name=RZ L=34 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {16/4, four 4 um fingers: 14 uA at the M3 current per um,
+so little systematic offset} 1510 -170 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1000 0 0 0 {name=RZ L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -30 0 1 {name=l38 lab=first}
 C {lab_pin.sym} 1000 30 0 1 {name=l39 lab=zero}
 C {lab_pin.sym} 980 0 0 0 {name=l40 lab=vss}
-T {16.5 kOhm, 3.5 kOhm above 1/gm6: zero moved to 11 MHz LHP
-plateau gm1(Rz - 1/gm6) stays near -10 dB} 1090 -20 0 0 0.18 0.18 {}
+T {19.4 kOhm, about 6 kOhm above 1/gm6: zero in the LHP, 62 deg at ff_hot
+(34 um left 54.5 deg once drawn); loop gain above 5 MHz under -4.8 dB} 1090 -20 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 120 0 0 {name=CC model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 90 0 1 {name=l41 lab=zero}
 C {lab_pin.sym} 1000 150 0 1 {name=l42 lab=out}
@@ -250,25 +250,3 @@ C {lab_pin.sym} 1220 1130 0 1 {name=l998 lab=vss}
 C {lab_pin.sym} 1180 1100 0 0 {name=l999 lab=hold}
 C {lab_pin.sym} 1220 1100 0 1 {name=l1000 lab=vss}
 T {holds the buffer, and through Rf the output, at vss} 1310 1080 0 0 0.18 0.18 {}
-T {estimated wire loads} -600 620 0 0 0.25 0.25 {}
-C {capa.sym} -300 700 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} -300 670 0 1 {name=l43 lab=first}
-C {lab_pin.sym} -300 730 0 1 {name=l44 lab=vss}
-C {capa.sym} -210 700 0 0 {name=CW2 m=1 value=20f}
-C {lab_pin.sym} -210 670 0 1 {name=l45 lab=mirror}
-C {lab_pin.sym} -210 730 0 1 {name=l46 lab=vss}
-C {capa.sym} -120 700 0 0 {name=CW3 m=1 value=20f}
-C {lab_pin.sym} -120 670 0 1 {name=l47 lab=tail}
-C {lab_pin.sym} -120 730 0 1 {name=l48 lab=vss}
-C {capa.sym} -30 700 0 0 {name=CW4 m=1 value=30f}
-C {lab_pin.sym} -30 670 0 1 {name=l49 lab=out}
-C {lab_pin.sym} -30 730 0 1 {name=l50 lab=vss}
-C {capa.sym} 60 700 0 0 {name=CW5 m=1 value=20f}
-C {lab_pin.sym} 60 670 0 1 {name=l51 lab=inp}
-C {lab_pin.sym} 60 730 0 1 {name=l52 lab=vss}
-C {capa.sym} 150 700 0 0 {name=CW6 m=1 value=20f}
-C {lab_pin.sym} 150 670 0 1 {name=l53 lab=inn}
-C {lab_pin.sym} 150 730 0 1 {name=l54 lab=vss}
-C {code.sym} -400 -700 0 0 {name=START only_toplevel=false value="* Start the first stage near its working point. The tail is left free, because it follows
-* the input across the window, and a start at mid-window kept code 0 from converging at ss_cold.
-.nodeset v(first)=\{vdd-0.855\} v(mirror)=\{vdd-0.86\}"}
