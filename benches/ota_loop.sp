@@ -33,8 +33,11 @@ xcf out 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=108 m=108
 cpin out 0 20p
 rpin out 0 1g
 
-* start values of the buffer, on the nets that its layout labels
-.nodeset v(xota.first)={vdd-0.855} v(xota.mirror)={vdd-0.86}
+* Start values: the buffer's first stage as in benches/include/start_blocks.sp (its tt operating
+* point plus the slope against vdd that the three corners show), the bias gate, and the loop at
+* mid-window, so that no operating point needs gmin stepping.
+.nodeset v(xota.first)={0.946+1.33*(vdd-1.8)} v(xota.mirror)={0.947+1.33*(vdd-1.8)}
+.nodeset v(ibias)=0.58 v(tap)=0.875 v(feedback)=0.875 v(buffer)=0.875 v(out)=0.875
 
 * Tian probe: series voltage and shunt current at the inverting input
 vprobe feedback buffer dc 0 ac 0

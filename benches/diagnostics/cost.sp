@@ -19,6 +19,8 @@ tran 1u 200u 0 2u
 * The counters cover the whole run, from reading the deck to the end of the transient.
 rusage all
 let last = length(time) - 1
-echo "cost: ready $&v(ready)[last] V, output $&v(out)[last] V"
+let ready_end = v(ready)[last]
+let out_end = v(out)[last]
+echo "cost: ready $&ready_end V, output $&out_end V at the end"
 .endc
 .end
