@@ -125,7 +125,7 @@ def write(roots, layout, run_name):
     add("")
     add("This page is written by caval_model/report.py, which `make model` runs after the codes bench. Every figure on it comes from the model, "
         "the Python package caval_model, whose parameters come from the block runs of the codes bench. "
-        f"{run_name} The block runs hold the extracted caval_string and the schematics of every other cell. "
+        f"{run_name} The block runs hold caval_string, caval_ota, caval_filter and caval_bias extracted from their layouts and the schematics of every other cell. "
         "Where a table gives one sample, its parameters are those of sample 1 of the codes bench at that corner "
         "(folder named in the last column).")
     add("")

@@ -8,7 +8,8 @@ cases C1 to C5, a review of the plan for the remaining work gave D1 to D5, and a
 by reading of the change that moved the tree's wells gave T1 and T2. Once every row was
 built, the results of run E gave E1 to E4 and a review of the plan for closing the
 specification gave F1 to F4. A review by reading of the power-up change, before it was
-built, gave P1 to P5, and the tub's leakage is L1. Each finding below
+built, gave P1 to P5, and the tub's leakage is L1. A review by reading of the plan for
+the work beyond the specification gave G1 to G7. Each finding below
 gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Results are from the schematic unless a row says extracted, at the run
 named in each row. Run A is `signoff run signoff/caval.toml` in a fresh clone of commit
@@ -18,7 +19,11 @@ run of commit c72be1e, stopped after its startup, function and first model runs,
 the CI run of commit 73af0cc, which has the same circuits and benches. Run G is the CI run
 (`bash .ci/run`) in a fresh clone of commit ae55dc6 with an empty HOME, 7 jobs on 8 cores.
 Run T is the same script under `taskset -c 0,1` with two jobs on commit 0639c47, stopped
-after 38 of the 90 taps runs (see the README).
+after 38 of the 90 taps runs. Run H is the CI run (`bash .ci/run`) in a fresh clone of
+commit b5e854c with an empty HOME, 7 jobs on 8 cores, with the buffer, the filter and the
+bias drawn and extracted; run H0 is the same script on its parent with the drawn blocks,
+commit 6ace296, under `taskset -c 0-5` (6 jobs). Run P is the pair of two-core runs in the
+README (Sign-off cost).
 
 .. list-table::
    :header-rows: 1
@@ -429,3 +434,75 @@ after 38 of the 90 taps runs (see the README).
        0.12 pA at 27 C and 0.098 nA at 80 C. It moves only the window's ends, by about
        +15 uV and -4 uV at 80 C, and bows nothing. The datasheet says it is an estimate.
      - tests/test_model_tub.py, and the codes bench's tub figures.
+   * - G1
+     - With a second channel on its own rail and only a second ibias output, ready rises
+       at 7.8 ms of a 10 ms ramp at ss_cold while the second rail still lags vdd by about
+       0.7 V, so the second tree passes a tap about 220 mV above tap[0] for about 2 ms
+       (estimate), 6.6 V to 11 V at the SiPM.
+     - high
+     - Every rail gets its own bypass and vsw comparator, and ready and every hold wait
+       for every vsw.
+     - Belongs to the second channel, which is not built. Its test is power-up of both
+       channels at ss_cold with ramps of 10 ms and 20 ms as well as CI's.
+   * - G2
+     - A switch in series with the ladder's top section carries its 1 uA with about 1 V of
+       drive, and a 20 um PMOS spreads by about 2.3 kOhm over the corners, 8 LSB at
+       tap[1024] (estimate).
+     - high
+     - The top word shunts part of the top section through a PMOS in series with a much
+       larger resistor, and the bottom word's switches sit at the vss end.
+     - Belongs to the trim, which is not built. Its test is the window ends at the middle
+       word and both extremes at every corner, against 0.1 LSB.
+   * - G3
+     - Trimmed rows that search the words again at each corner cannot see the span's
+       drift from 27 C to 80 C, about 3 LSB at code 1023 (estimate).
+     - high
+     - The codes bench finds the words at 27 C and 1.8 V and reads codes 0 and 1023 at the
+       corner's own temperature and supply with the same words.
+     - Belongs to the trim, which is not built. Its test is rows of the project's own on
+       the trimmed offset and span read that way.
+   * - G4
+     - With vref fixed each trim section moves both window ends, so a word set from the
+       offset alone shrinks the span by up to 8 LSB.
+     - medium
+     - The ranges come from the inverse of the coupling matrix, and both words are solved
+       together from steps measured in the same run.
+     - Belongs to the trim, which is not built. Its test is the trimmed rows at every
+       corner and sample of the codes bench.
+   * - G5
+     - Two-channel runs hold about 5 GB each, so two among seven single-channel runs pass
+       the machine's 23 GB, and their power-up runs add about 57 CPU-minutes at two jobs
+       (estimate).
+     - high
+     - The two-channel rows go in a configuration of their own, run at a job count set from
+       its measured peak memory, and each addition is measured for its CI time.
+     - Belongs to the second channel, which is not built. Its test is the two-core CI
+       with that configuration in it.
+   * - G6
+     - A Magic extraction keeps no .nodeset, so a drawn bias, buffer or rail loses its start
+       values, and without the bias comparator's the ff_hot codes samples once needed gmin
+       stepping at every point.
+     - medium
+     - The start values of caval_bias, caval_ota and caval_rail moved out of the
+       schematics into the benches' includes (start_dac, start_caval, start_blocks and
+       start_rail), on nets that each layout labels. A unit test holds the three
+       hierarchies to the same values, every start value cleared in the runs from rest,
+       and no drawn cell's netlist holding one.
+     - Covered by the CI logs. In run H0, with the start values as fixed drops from vdd, every
+       operating point at ss_cold needed gmin stepping, and ota_loop at every corner (note:
+       Start values of the drawn bias and buffer at ss_cold). With the start values following
+       the supply (commit f84ca15), run H converged directly in every operating point but
+       these: the codes bench's buffer block deck in tt sample 4 and ss_cold sample 3 (all 17
+       points), one point of the whole-DAC sweep in ss_cold samples 3 to 5, and the function
+       bench at ff_hot, as in run G. Every row was met. The cases stand on the pending list
+       under convergence, with the bias's latch nodes, labelled but without start values, as
+       the likely cause; that was not tried. The unit tests of the start values pass.
+   * - G7
+     - The Makefile ran seven signoff jobs whatever the machine, so a two-core machine
+       would run seven whole-DAC runs on two cores, stretch each about 3.5 times, and take
+       the slowest codes runs past signoff's 30-minute limit.
+     - high
+     - `make test` takes its job count from the cores that nproc reports (which follows
+       taskset) and from memory at about 3 GB a whole-DAC run, and `make jobs` prints it.
+       A unit test holds two cores to two jobs and one core to one.
+     - RESULT_G7

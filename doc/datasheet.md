@@ -54,40 +54,43 @@ The clock can stop between writes. A burst of two periods is enough for a write 
 
 ## Characteristics
 
-Every figure below is from run G, the CI run (`bash .ci/run`) of commit ae55dc6, at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 80 C, resistors and capacitors low), with vref at 1.2 V. Transistor figures are simulated with caval_string extracted from its layout (capacitance only), the kit cells of caval_ctrl extracted from theirs, and every other analog block from its schematic. Where a row takes mismatch samples, the worst sample is given. The model's figures come from the codes bench of the same run, and the logic's from Icarus and the OpenROAD flow.
+Every figure below is from run H, the CI run (`bash .ci/run`) of commit b5e854c, at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 80 C, resistors and capacitors low), with vref at 1.2 V. Transistor figures are simulated with caval_string, caval_ota (the buffer), caval_filter and caval_bias extracted from their layouts (capacitance only), the kit cells of caval_ctrl extracted from theirs, and the rail, the code buffers, the ladder and the tree from their schematics. The From column says "extracted" where the block that sets the figure is drawn, and "mixed" where the figure is the whole DAC's, with drawn and schematic blocks together. Where a row takes mismatch samples, the worst sample is given. The model's figures come from the codes bench of the same run, and the logic's from Icarus and the OpenROAD flow.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Unit | From |
 |---|---|---|---|---|---|---|
 | DNL, all 1,024 taps, 30 samples | at most 0.5 | 0.0299 | 0.0302 | 0.0297 | LSB | extracted string |
 | Smallest step between taps, 30 samples | at least 0 | 0.970 | 0.970 | 0.970 | LSB | extracted string |
 | INL, endpoint fit, all 1,024 taps, 30 samples | at most 1 | 0.375 | 0.378 | 0.487 | LSB | extracted string |
-| DNL added over 32 codes, 5 samples | at most 0.1 | 0.00003 | 0.00033 | 0.00003 | LSB | extracted string |
-| INL added over 32 codes, 5 samples | at most 0.1 | 0.0070 | 0.0103 | 0.0064 | LSB | extracted string |
-| Rejection of the 1.8 V rail, 1 Hz to 10 MHz, code 512 | at least 54 (66 stretch) | 70.4 | 69.5 | 70.8 | dB | schematic |
-| Output noise, 1 Hz to 10 MHz, code 512, from .noise | at most 12 (8 stretch) | 5.95 | 5.28 | 6.67 | uV rms | schematic |
-| Full-scale settling to 0.5 LSB | at most 2 | 1.264 | 1.542 | 0.998 | ms | schematic |
-| Settling after ten full-scale writes 10 us apart | at most 2 | 1.240 | 1.512 | 0.982 | ms | schematic |
-| Buffer phase margin, worst of codes 0, 512, 1023 | at least 55 | 73.6 | 72.5 | 66.4 | deg | schematic |
-| Output 4 ms after a supply ramp of 1 us and of 1 ms, code 512 | 0.870 to 0.880 | 0.8743 | 0.8741 | 0.8747 | V | schematic |
-| Highest output before the first write, above tap[0], worse ramp | at most 0.5 | -2.16 | -3.72 | -1.60 | LSB | schematic |
-| Supply current, idle, code 512 | at most 60 | 27.32 | | | uA | schematic |
-| Output error at written codes 1023, 0 and 512 | at most 2.5 | 0.86 | 1.03 | 0.91 | mV | schematic |
-| Model's worst INL at the 32 codes against the transistors, 5 samples | at most 0.15 | 0.0026 | 0.0068 | 0.0020 | LSB | model |
-| Model's untrimmed offset at code 0, no mismatch | -2.5 to 2.5 | -0.64 | | | mV | model |
+| DNL added over 32 codes, 5 samples | at most 0.1 | 0.00003 | 0.00042 | 0.00003 | LSB | mixed |
+| INL added over 32 codes, 5 samples | at most 0.1 | 0.0087 | 0.0203 | 0.0080 | LSB | mixed |
+| Rejection of the 1.8 V rail, 1 Hz to 10 MHz, code 512 | at least 54 (66 stretch) | 69.8 | 68.4 | 70.1 | dB | mixed |
+| Output noise, 1 Hz to 10 MHz, code 512, from .noise | at most 12 (8 stretch) | 5.85 | 5.21 | 6.55 | uV rms | mixed |
+| Full-scale settling to 0.5 LSB | at most 2 | 1.318 | 1.599 | 1.045 | ms | mixed |
+| Settling after ten full-scale writes 10 us apart | at most 2 | 1.293 | 1.569 | 1.028 | ms | mixed |
+| Buffer phase margin, worst of codes 0, 512, 1023 | at least 55 | 81.1 | 76.6 | 77.1 | deg | mixed |
+| Output 4 ms after a supply ramp of 1 us and of 1 ms, code 512 | 0.870 to 0.880 | 0.8742 | 0.8740 | 0.8745 | V | mixed |
+| Highest output before the first write, above tap[0], worse ramp | at most 0.5 | -2.55 | -4.54 | -2.06 | LSB | mixed |
+| Supply current, idle, code 512 | at most 60 | 27.43 | | | uA | mixed |
+| Output error at written codes 1023, 0 and 512 | at most 2.5 | 0.95 | 1.09 | 1.02 | mV | mixed |
+| Model's worst INL at the 32 codes against the transistors, 5 samples | at most 0.15 | 0.0022 | 0.0063 | 0.0019 | LSB | model |
+| Model's untrimmed offset at code 0, no mismatch | -2.5 to 2.5 | -0.72 | | | mV | model |
 | Logic bench failures, RTL and routed netlist | 0 | 0 | | | | Icarus |
 | Unknown outputs after reset | 0 | 0 | | | | Icarus |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 9.20 | | | ns | OpenROAD |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.136 | | | ns | OpenROAD |
 | Violations left by the router | 0 | 0 | | | | OpenROAD |
 | DNL of the drawn string alone, 5 samples | at most 0.5 | 0.0300 | 0.0302 | 0.0299 | LSB | extracted string |
+| Phase margin of the drawn buffer alone, fed 1 uA | at least 55 | 73.3 | 89.0 | 60.8 | deg | extracted buffer |
+| Settling of the drawn filter alone, 250 mV step | at most 2 | 1.322 | 1.605 | 1.052 | ms | extracted filter |
+| Current of the drawn bias alone 1 ms after the ramp, worse ramp | at least 0.5 | 1.018 | 0.676 | 1.501 | uA | extracted bias |
 
-Every row of the table is met. The string's own row comes from signoff/caval_string.toml in the same run.
+Every row of the table is met. The last four rows come from the drawn blocks' own configurations in the same run.
 
-The buffer and the filter add an offset of -2.6 mV to +0.2 mV to the selected tap over the five mismatch samples at each corner and the run at tt without mismatch (the buffer's input pair), and a gain error of -0.06 % to -0.09 % (mostly the filter's divider against the pin's 1 GOhm), as the codes bench of run G measures them between the output and its own taps. The reference draws 0.98 uA from vref at tt.
+The buffer and the filter add an offset of -1.40 mV to +1.00 mV to the selected tap over the five mismatch samples at each corner and the run at tt without mismatch (the buffer's input pair), and a gain error of -0.065 % to -0.103 % (mostly the filter's divider against the pin's 1 GOhm), as the codes bench of run H measures them between the output and its own taps. The reference draws 0.98 uA from vref at tt.
 
 ## Curves
 
-The curves come from run G (`make plots RUN=build/signoff/caval` in its clone draws them from its run folder). They are simulated on the schematic of every analog block but caval_string, which is extracted from its layout, and on the routed caval_ctrl with the kit cells extracted.
+The curves come from run H (`make plots RUN=build/signoff/caval` in its clone draws them from its run folder). They are simulated with caval_string, the buffer, the filter and the bias extracted from their layouts, the rail, the code buffers, the ladder and the tree from their schematics, and the routed caval_ctrl with the kit cells extracted.
 
 ![DNL and INL against code for the sample with the worst INL](img/linearity.png)
 
@@ -106,11 +109,28 @@ ready rises once vsw passes about 1.2 V. In a fast ramp that is 6 us to 27 us af
 A host should power up as follows:
 
 1. Ramp vdd with vref present (ramps of 1 us, 1 ms and 10 ms are simulated).
-2. Run the clock in bursts of two periods until ready_sync reads high. ready rises 4.7 us to 26 us after the start of a 1 us ramp (run G: 4.7 us at ff_hot, 9.6 us at tt, 26.0 us at ss_cold), and 0.66 ms to 0.90 ms into a 1 ms ramp, once vsw passes vref.
+2. Run the clock in bursts of two periods until ready_sync reads high. ready rises 4.9 us to 26 us after the start of a 1 us ramp (run H: 4.9 us at ff_hot, 9.9 us at tt, 26.2 us at ss_cold), and 0.66 ms to 0.90 ms into a 1 ms ramp, once vsw passes vref.
 3. Write the code with a burst of two periods, we high for the second edge.
 4. Allow 2 ms for the output to settle before the regulator's output is used.
 
 ![power-up: vdd and out at each corner, code 512 written 1.5 ms after the ramp](img/powerup.png)
+
+### Supply dips
+
+A dip of vdd below its operating range either leaves the code in place or clears it, and ready_sync tells the host which. In every dip simulated, the code changed only when ready fell, and then ready_sync fell with it and the register went to code 0. The runs are `make dips` and the same deck at 0.45 V and 0.3 V (benches/diagnostics/dip.sp on commit 6ace296, outside CI), with the bias, the buffer, the filter and the string extracted: caval at code 1023 with the flops of caval_ctrl at one and no clock, vdd falling in 10 us to the level given, held there 100 us and rising in 10 us, vref steady.
+
+| Dip to | tt (1.8 V) | ss_cold (1.62 V) | ff_hot (1.98 V) |
+|---|---|---|---|
+| 1.2 V | code kept, out falls 242 LSB | code kept, 240 LSB | code kept, 329 LSB |
+| 0.9 V | code kept, 754 LSB | code kept, 789 LSB | code kept, 868 LSB |
+| 0.6 V | code kept, 1,232 LSB | code kept, 1,049 LSB | code kept, 1,273 LSB |
+| 0.45 V | code kept, 1,222 LSB | ready falls, code 0 | code kept, 1,378 LSB |
+| 0.3 V | ready falls, code 0 | ready falls, code 0 | DIP_FF_03 |
+| 0 V | ready falls, code 0 | ready falls, code 0 | ready falls, code 0 |
+
+Where the code is kept, ready and ready_sync stay high, the buffer keeps running from the dipped supply as far as it can, and the output falls by the amount given and returns to within 0.5 LSB of its final value 0.87 ms to 1.59 ms after the supply is back; 2.9 ms after the dip it stands within 0.26 LSB of its level before the dip, the rest of vsw's slow recharge. Where ready falls, the power-up sequence runs again: the buffer is held, the register holds code 0 once ready_sync is low, and the output settles at V(tap[0]) after ready rises again.
+
+A host that keeps the code across a brown-out therefore reads ready_sync: if it has read low at any time since the last write, it waits for ready_sync to read high and writes the code again, as at power-up. If ready_sync stayed high, the code is intact, and the output is within 0.5 LSB again 1.6 ms after the supply is back in range. Dips shorter or longer than 100 us, and slower edges, were not simulated.
 
 ## Offset and gain error
 
@@ -118,22 +138,37 @@ Offset and gain error are reported untrimmed. They come from the window ladder (
 
 ## Error budget at the SiPM
 
-The regulator multiplies every error and the noise of the reference by its gain. The table gives the model's figures (Error and noise model, run M: the model bench, before the model moved into the codes bench, at each corner with mismatch sample 1, its parameters from the block runs of that run). The untrimmed error is the worst distance from 0.750 V + code x 244.14 uV over all 1,024 codes, and the calibrated error is what remains once offset and gain are calibrated, the worst INL over all codes. The noise is integrated from 1 Hz to 10 MHz at mid-code.
+The regulator multiplies every error and the noise of the reference by its gain. The table gives the model's figures from the codes bench of run H (Error and noise model, at each corner with mismatch sample 1, its parameters from the block runs of that run, in which the string, the buffer, the filter and the bias are extracted). The untrimmed error is the worst distance from 0.750 V + code x 244.14 uV over all 1,024 codes, and the calibrated error is what remains once offset and gain are calibrated, the worst INL over all codes. Both hold the tub's estimated leakage and the string's drawn jumps. The noise is integrated from 1 Hz to 10 MHz at mid-code.
 
 | Corner | At out: untrimmed, calibrated, noise | At the SiPM, gain 30: untrimmed, calibrated, noise | At the SiPM, gain 50: untrimmed, calibrated, noise |
 |---|---|---|---|
-| tt | 0.161 mV, 31 uV, 5.94 uV | 5 mV, 0.94 mV, 178 uV | 8 mV, 1.56 mV, 297 uV |
-| ss_cold | 0.222 mV, 31 uV, 5.30 uV | 7 mV, 0.91 mV, 159 uV | 11 mV, 1.52 mV, 265 uV |
-| ff_hot | 0.809 mV, 59 uV, 6.65 uV | 24 mV, 1.76 mV, 199 uV | 40 mV, 2.93 mV, 332 uV |
+| tt | 1.240 mV, 31 uV, 5.83 uV | 37 mV, 0.92 mV, 175 uV | 62 mV, 1.53 mV, 291 uV |
+| ss_cold | 1.616 mV, 29 uV, 5.21 uV | 48 mV, 0.87 mV, 156 uV | 81 mV, 1.45 mV, 261 uV |
+| ff_hot | 1.247 mV, 58 uV, 6.51 uV | 37 mV, 1.73 mV, 195 uV | 62 mV, 2.89 mV, 325 uV |
 
-After calibration the DAC moves the overvoltage by at most 2.9 mV at a gain of 50, a quarter of one LSB step there (12.2 mV), and its noise adds at most 0.33 mV rms. At ff_hot the tree's junction leakage, fed from tap[1024] into tap[0], narrows the window by 0.38 %, which the calibration removes. The leakage of the tree's p-well into its deep n-well, between the same two taps, is an estimate from the kit's junction parameters (about 0.1 nA at 80 C), not simulated, because the kit's diode model for that junction does not conserve current in ngspice. It moves only the window's ends, and the table above does not yet hold it.
+After calibration the DAC moves the overvoltage by at most 2.9 mV at a gain of 50, a quarter of one LSB step there (12.2 mV), and its noise adds at most 0.33 mV rms. The untrimmed error is set by sample 1's buffer offset (the buffer's own draw in its block run) and the window's ends. At ff_hot the tree's junction leakage, fed from tap[1024] into tap[0], moves the taps by up to 0.5 mV and narrows the window, which the calibration removes. The leakage of the tree's p-well into its deep n-well, between the same two taps, is an estimate from the kit's junction parameters (about 0.1 nA at 80 C and far less at 27 C and below), not simulated, because the kit's diode model for that junction does not conserve current in ngspice; the model adds it to the window's ends, where it moves the output at code 0 by 14 uV and the span by -0.007 % at ff_hot (codes bench of run H, sample 1), and by far less at the other corners.
 
-The model takes its yield from the unit spread measured in each block run: 10,000 strings drawn at each corner all meet the DNL, INL and monotonicity limits, with a worst INL of 0.52 LSB.
+The model takes its yield from the unit spread measured in each block run of run H: 10,000 strings drawn at each corner all meet the DNL, INL and monotonicity limits, with a worst INL of 0.52 LSB.
 
 ![model: share of 10,000 strings whose worst INL exceeds a value, from the unit spread of the named run](img/yield.png)
 
 ## Layout
 
-caval_string is drawn in Magic: 1,024 res_high_po units of 5.73 um x 3.1 um in a 32 x 32 array inside a ring of dummy units on vss, 213 um x 373 um. The chain runs up column 0, down column 31, up column 1 and so on, so that a linear gradient along either axis adds no first-order bow: a gradient of 1 % per mm across the columns gives 0.031 LSB of INL, against 0.254 LSB for a plain serpentine (model, run M). The 31 jumps between columns are drawn with the same resistance on met3 and met4 and add at most 0.018 LSB of DNL and INL. The other analog blocks are simulated from their schematics, and caval_ctrl is routed by the stock OpenROAD flow on a 60 um x 60 um block.
+Four analog blocks are drawn in Magic, each by its own script under layout/, and each is DRC-clean in Magic and KLayout and matches its schematic in netgen (signoff/caval_string.toml, caval_ota.toml, caval_filter.toml and caval_bias.toml). The sizes are the cells' bounding boxes as the scripts print them. The rail, the code buffers, the ladder and the tree are not drawn and are simulated from their schematics; caval_ctrl is routed by the stock OpenROAD flow on a 60 um x 60 um block.
+
+| Block | Size | Area | What the layout holds |
+|---|---|---|---|
+| caval_string | 213 um x 373 um | 0.079 mm² | 1,024 res_high_po units of 5.73 um x 3.1 um in a 32 x 32 array inside a ring of dummy units on vss; the chain runs up column 0, down column 31, up column 1 and so on |
+| caval_filter | 143.5 um x 857.0 um | 0.123 mm² | Rf as four 834 um segments of 1.41 um poly in a serpentine in a guard ring on vss; Cf as 108 MIM units of 30 um x 30 um, bottom plates on vss, top plates on out |
+| caval_ota | 119.5 um x 103.7 um | 0.012 mm² | input pair as sixteen 10 um fingers in ABBA order between dummies in one guard ring; PMOS mirror as M3 M4 M4 M3; M0, the tail and the output sink from one 4 um / 4 um finger; Miller and bias-filter capacitors on MIM over the devices |
+| caval_bias | 111.7 um x 36.9 um | 0.004 mm² | 1 : 4 NMOS pair as five equal units (MN2 MN2 MN1 MN2 MN2) and the PMOS mirror as three equal units, each between dummies; RB as ten 24 um segments of 0.69 um poly; the bypass PMOS at the vsw edge |
+
+In the string a gradient of 1 % per mm across the columns gives 0.031 LSB of INL, against 0.254 LSB for a plain serpentine (model, run M), and the 31 jumps between columns, drawn with the same resistance on met3 and met4, add at most 0.018 LSB of DNL and INL. In the buffer a linear threshold gradient across the drawn input pair adds no offset to first order, because both halves share one centroid, against 18.3 uV for the same pair drawn side by side at 1 mV/mm (model, Gradient offset of the drawn input pair).
 
 ![caval_string: poly units (red), metal1 straps (blue), metal3 tracks (teal) and metal4 risers (brown)](img/caval_string.png)
+
+![caval_filter: Rf's four segments (left) and the 108 MIM units of Cf](img/caval_filter.png)
+
+![caval_ota: metal3 trunks (left), finger rows, and the two MIM capacitors over RF and M7](img/caval_ota.png)
+
+![caval_bias: RB (left), the beta multiplier and start-up (lower band), comparator and latch (upper band), the start-up capacitor (right)](img/caval_bias.png)

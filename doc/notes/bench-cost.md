@@ -198,3 +198,17 @@ These are the runs after each kept change, at two jobs on the loaded machine des
 | function (unchanged) | 521 | not run | 3 |
 
 Rewrite and current were not timed here.
+
+## Run G and run T (commit ae55dc6 and 0639c47, before the buffer, filter and bias were drawn)
+
+This section held the README's account of the CI time of the version before the drawn blocks; it moved here when the README became a user guide.
+
+The CPU times of run G are the sum of each run's duration (one ngspice thread a run), from its run folders. signoff/caval.toml took 394.8 CPU-minutes in its benches (61 minutes of wall time for its rows): taps 102.2, codes 141.0, startup 56.9, rewrite 33.0, function 23.8, noise 13.2, loop 11.0, settle 9.2, psrr 3.4, current 1.1. Its three planted faults took 16.4 CPU-minutes (the Miller capacitor fault reruns the loop bench at three corners, 9.0 minutes; the ladder fault one codes run at tt, 7.4; the logic fault the logic bench, 1 s), signoff/caval_string.toml 1.6 CPU-minutes in its string runs and about 2 minutes of DRC, LVS and extraction, and the flow in the build about 1.3, so the whole sign-off came to about 414 CPU-minutes. Run G took 72.7 minutes in all (4,364 s), with 7 jobs on 8 cores.
+
+Run T, `.ci/run` under `taskset -c 0,1` with two jobs, took 17 minutes for 38 of the 90 taps runs, 56 s a run once the first runs were past, against 30 s a run in the two-core measurement of commit 5f914ba, so the machine ran about 1.9 times slower that day, and the run would have outlasted the session. It was stopped there. An estimate, not a measurement, scaled run G's bench CPU time by the ratio of seven jobs to two on that machine (taps 75 s against 56 s a run) and by the ratio of wall time to bench CPU time of the 5f914ba measurement (104 minutes for 194 CPU-minutes). It gave about 170 minutes on two cores of that machine as it ran that day, and about 90 minutes, faults and build included, on the machine of the 5f914ba measurement. The levers named then were the window ladder's 1,946 segments (about 20 s of set-up in every whole-DAC run), fewer Newton iterations a code in the codes sweep (unproven), and the startup bench's 5 us steps in the 1 ms ramp.
+
+## Run H (commit b5e854c, buffer, filter and bias drawn)
+
+Run H is `bash .ci/run` in a fresh clone with an empty HOME, 7 jobs on 8 cores, with nothing else running. Its CPU times are the sums of each run's duration from its run folders (the README's Benches table): taps 59.0, codes 89.0, startup 34.6, rewrite 21.0, function 15.5, noise 7.0, loop 6.8, settle 4.6, psrr 1.7, current 0.8, so 240.0 CPU-minutes of caval.toml's benches, against 394.8 in run G. The two runs were on different days, and machines differ by up to three times from one day to the next, so the two totals are not a measurement of any change. The planted faults of caval.toml took 294 s of wall time, and run H took 46 minutes in all.
+
+Run H0, the same script on commit 6ace296 under `taskset -c 0-5` (6 jobs) while the cost bench and the dip runs used the other two cores, took 2,938 s for caval.toml's rows. Its planted Miller capacitor fault could not be applied, because the fault patched the buffer's schematic and the change of RZ had moved the patch's context; it would also no longer have been caught, because the whole DAC simulates the buffer from its layout. The fault was moved to the layout script (the zero resistor drawn a tenth of its length).
