@@ -125,12 +125,12 @@ A dip of vdd below its operating range either leaves the code in place or clears
 | 0.9 V | code kept, 754 LSB | code kept, 789 LSB | code kept, 868 LSB |
 | 0.6 V | code kept, 1,232 LSB | code kept, 1,049 LSB | code kept, 1,273 LSB |
 | 0.45 V | code kept, 1,222 LSB | ready falls, code 0 | code kept, 1,378 LSB |
-| 0.3 V | ready falls, code 0 | ready falls, code 0 | DIP_FF_03 |
+| 0.3 V | ready falls, code 0 | ready falls, code 0 | ready falls, code 0 |
 | 0 V | ready falls, code 0 | ready falls, code 0 | ready falls, code 0 |
 
-Where the code is kept, ready and ready_sync stay high, the buffer keeps running from the dipped supply as far as it can, and the output falls by the amount given and returns to within 0.5 LSB of its final value 0.87 ms to 1.59 ms after the supply is back; 2.9 ms after the dip it stands within 0.26 LSB of its level before the dip, the rest of vsw's slow recharge. Where ready falls, the power-up sequence runs again: the buffer is held, the register holds code 0 once ready_sync is low, and the output settles at V(tap[0]) after ready rises again.
+Where the code is kept, ready and ready_sync stay high, the buffer keeps running from the dipped supply as far as it can, and the output falls by the amount given and returns to within 0.5 LSB of its final value 0.87 ms to 1.59 ms after the supply is back; 2.9 ms after the dip it stands within 0.26 LSB of its level before the dip (the remainder was not traced; vsw's slow recharge through the rail filter is the likely part). Where ready falls, the power-up sequence runs again: the buffer is held, the register holds code 0 once ready_sync is low, and the output settles at V(tap[0]) after ready rises again.
 
-A host that keeps the code across a brown-out therefore reads ready_sync: if it has read low at any time since the last write, it waits for ready_sync to read high and writes the code again, as at power-up. If ready_sync stayed high, the code is intact, and the output is within 0.5 LSB again 1.6 ms after the supply is back in range. Dips shorter or longer than 100 us, and slower edges, were not simulated.
+A host that keeps the code across a brown-out therefore watches ready_sync: if it has read low at any time since the last write, it waits for ready_sync to read high and writes the code again, as at power-up. ready_sync is cleared at once while ready is low and rises again only on the second clock edge after ready has risen, so with the clock stopped between writes it stays low until the host's next burst; with a running clock, a host should sample it on every clock in its own logic, because how long it stays low after the shortest dip that clears the code was not measured. If ready_sync stayed high, the code is intact, and the output is within 0.5 LSB again 1.6 ms after the supply is back in range. Dips shorter or longer than 100 us, and slower edges, were not simulated.
 
 ## Offset and gain error
 

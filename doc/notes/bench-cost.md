@@ -212,3 +212,16 @@ Run T, `.ci/run` under `taskset -c 0,1` with two jobs, took 17 minutes for 38 of
 Run H is `bash .ci/run` in a fresh clone with an empty HOME, 7 jobs on 8 cores, with nothing else running. Its CPU times are the sums of each run's duration from its run folders (the README's Benches table): taps 59.0, codes 89.0, startup 34.6, rewrite 21.0, function 15.5, noise 7.0, loop 6.8, settle 4.6, psrr 1.7, current 0.8, so 240.0 CPU-minutes of caval.toml's benches, against 394.8 in run G. The two runs were on different days, and machines differ by up to three times from one day to the next, so the two totals are not a measurement of any change. The planted faults of caval.toml took 294 s of wall time, and run H took 46 minutes in all.
 
 Run H0, the same script on commit 6ace296 under `taskset -c 0-5` (6 jobs) while the cost bench and the dip runs used the other two cores, took 2,938 s for caval.toml's rows. Its planted Miller capacitor fault could not be applied, because the fault patched the buffer's schematic and the change of RZ had moved the patch's context; it would also no longer have been caught, because the whole DAC simulates the buffer from its layout. The fault was moved to the layout script (the zero resistor drawn a tenth of its length).
+
+## Run P: two cores, side by side with the parent (commit b5e854c against fd47e6a)
+
+`.ci/run` in two fresh clones beside the shared lock, this commit under `taskset -c 0,1` and fd47e6a under `taskset -c 2,3`, 20 s apart (the apt-get steps share a lock), with an empty HOME and no SIGNOFF_JOBS, so 2 jobs against the parent's fixed 7, and a 16 GB swap file that no reading found in use. Both were stopped after 78 minutes, when neither had ended. The times below are read from the run folders (first file written to last) against each run's start.
+
+| Bench | fd47e6a, 7 jobs | b5e854c, 2 jobs |
+|---|---|---|
+| first bench run started | 1.8 min | 1.9 min |
+| taps, 90 runs | all finished at 58.3 min, 257 s a run, 385.9 run-minutes | all finished at 29.3 min, 36 s a run, 54.1 run-minutes |
+| codes | 7 started from about 58 min, none finished | 15 finished by 72.9 min, 334 s a run |
+| psrr | not started | 3 finished by 71.1 min, 47 s a run |
+| noise | not started | 3 finished by 77.6 min, 191 s a run |
+| settle | not started | 1 of 3 finished by 78.0 min |
