@@ -163,7 +163,7 @@ Four analog blocks are drawn in Magic, each by its own script under layout/, and
 | caval_ota | 119.5 um x 103.7 um | 0.012 mm² | input pair as sixteen 10 um fingers in ABBA order between dummies in one guard ring; PMOS mirror as M3 M4 M4 M3; M0, the tail and the output sink from one 4 um / 4 um finger; Miller and bias-filter capacitors on MIM over the devices |
 | caval_bias | 111.7 um x 36.9 um | 0.004 mm² | 1 : 4 NMOS pair as five equal units (MN2 MN2 MN1 MN2 MN2) and the PMOS mirror as three equal units, each between dummies; RB as ten 24 um segments of 0.69 um poly; the bypass PMOS at the vsw edge |
 
-In the string a gradient of 1 % per mm across the columns gives 0.031 LSB of INL, against 0.254 LSB for a plain serpentine (model, run M), and the 31 jumps between columns, drawn with the same resistance on met3 and met4, add at most 0.018 LSB of DNL and INL. In the buffer a linear threshold gradient across the drawn input pair adds no offset to first order, because both halves share one centroid, against 18.3 uV for the same pair drawn side by side at 1 mV/mm (model, Gradient offset of the drawn input pair).
+In the string a gradient of 1 % per mm across the columns gives 0.031 LSB of INL, against 0.254 LSB for a plain serpentine (model, run H), and the 31 jumps between columns, drawn with the same resistance on met3 and met4, add at most 0.018 LSB of DNL and INL. In the buffer a linear threshold gradient across the drawn input pair adds no offset to first order, because both halves share one centroid, 1.5e-4 uV at tt in the model, against 18.3 uV for the same pair drawn side by side at 1 mV/mm (model, run H, Gradient offset of the drawn input pair).
 
 ![caval_string: poly units (red), metal1 straps (blue), metal3 tracks (teal) and metal4 risers (brown)](img/caval_string.png)
 

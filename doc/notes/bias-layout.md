@@ -29,13 +29,13 @@ The script checks that no two metal2 drops of different nets touch. The order of
 
 ## Results
 
-signoff/caval_bias.toml checks the cell alone: DRC in Magic and KLayout, LVS in netgen, and the row bias_startup on the extracted cell through benches/bias_start.sp. The planted fault tests/faults/bias_pair_unit.patch straps one MN2 unit's source to vss and is caught by LVS. `signoff run signoff/caval_bias.toml -j 2` ended SIGNOFF PASS with the sizes below; the CI run gives the extracted figures at both ramps. Its current out of ibias 1 ms after a 1 ms ramp, from `signoff sim --schematic` on the schematic as committed:
+signoff/caval_bias.toml checks the cell alone: DRC in Magic and KLayout, LVS in netgen, and the row bias_startup on the extracted cell through benches/bias_start.sp. The planted fault tests/faults/bias_pair_unit.patch straps one MN2 unit's source to vss and is caught by LVS. `signoff run signoff/caval_bias.toml -j 2` ended SIGNOFF PASS with the sizes below; run H (the CI run of commit b5e854c) gives the extracted figures. Its current out of ibias 1 ms after a 1 ms ramp, from `signoff sim --schematic` on the schematic as committed:
 
-| Corner | Schematic, ten 24 um segments and four MN2 units |
-|---|---|
-| tt | 1.018 uA |
-| ss_cold | 0.676 uA |
-| ff_hot | 1.503 uA |
+| Corner | Schematic, ten 24 um segments and four MN2 units | Extracted, run H (worse ramp) |
+|---|---|---|
+| tt | 1.018 uA | 1.018 uA |
+| ss_cold | 0.676 uA | 0.676 uA |
+| ff_hot | 1.503 uA | 1.501 uA |
 
 ## Design failures met
 
