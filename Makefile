@@ -114,7 +114,7 @@ model: netlists layout
 test: netlists layout flow
 	python3 -m pytest -q
 	status=0; signoff run signoff/caval.toml -j $(SIGNOFF_JOBS) || status=$$?; \
-	  for block in caval_string caval_ota caval_filter caval_bias; do \
+	  for block in $(DRAWN); do \
 	    signoff run signoff/$$block.toml -j $(SIGNOFF_JOBS) || status=$$?; \
 	  done; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -101,12 +101,13 @@ def corner_figures(folder, jumps):
     }
 
 
-def pair_table(layout):
+def pair_table(layout, temperatures):
     """Offset of a 1 mV/mm threshold gradient, drawn pair against side by side, at each corner's temperature."""
     first, second = pair.read_placement(Path(layout) / "caval_ota.placement")
     side_first, side_second = pair.side_by_side(first, second)
     rows = ["| Corner | Temperature, C | Drawn, common centroid, uV | Side by side, uV |", "|---|---|---|---|"]
-    for corner, temperature in (("tt", 27.0), ("ss_cold", -40.0), ("ff_hot", 80.0)):
+    for corner in CORNERS:
+        temperature = temperatures[corner]
         drawn = pair.worst_offset(first, second, PAIR_GRADIENT, temperature)[0]
         side = pair.worst_offset(side_first, side_second, PAIR_GRADIENT, temperature)[0]
         rows.append(f"| {corner} | {temperature:.0f} | {abs(drawn) * 1e6:.2e} | {abs(side) * 1e6:.2f} |")
@@ -239,7 +240,7 @@ def write(roots, layout, run_name):
         "that gives the largest offset, and each device's threshold is that of its fingers in parallel in weak "
         "inversion. The same fingers side by side in one row, M1's all left of M2's, are the comparison.")
     add("")
-    add(pair_table(layout))
+    add(pair_table(layout, {corner: run_temperature(runs[corner][0][1]) for corner in CORNERS}))
     add("")
     # offset, gain and the SiPM
     add("## Offset, gain and the error at the SiPM")
