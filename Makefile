@@ -51,14 +51,14 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -5 build/layout/$*.log; echo "layout: magic wrote no GDS for $*"; exit 1; }
 
 # caval_ctrl through the stock OpenROAD flow, then its routed netlist as SPICE with wire loads
-flow: build/caval_ctrl.spice build/caval_ctrl_ones.ic
+flow: build/caval_ctrl.spice build/caval_ctrl_ones.ic build/caval_ctrl_untrimmed.ic
 
 build/flow/caval_ctrl.v: $(FLOW_SOURCES)
 	flow/run.sh
 
-build/caval_ctrl.spice build/caval_ctrl_ones.ic &: flow/netlist_to_spice.py build/flow/caval_ctrl.v
+build/caval_ctrl.spice build/caval_ctrl_ones.ic build/caval_ctrl_untrimmed.ic &: flow/netlist_to_spice.py build/flow/caval_ctrl.v
 	python3 flow/netlist_to_spice.py build/flow/caval_ctrl.v build/flow/caval_ctrl.def build/flow/caval_ctrl.spef \
-	  $(KIT_SPICE) build/caval_ctrl.spice --ones build/caval_ctrl_ones.ic
+	  $(KIT_SPICE) build/caval_ctrl.spice --ones build/caval_ctrl_ones.ic --untrimmed build/caval_ctrl_untrimmed.ic
 
 # plots of the drawn blocks, committed
 layout-plot: layout
@@ -82,6 +82,7 @@ diagnostics: netlists layout
 	signoff sim benches/diagnostics/diagnostics.toml rail --corner tt -j $(SIGNOFF_JOBS) --out build/signoff/diagnostics
 	signoff sim benches/diagnostics/diagnostics.toml path --corner tt,ss_cold,ff_hot -j $(SIGNOFF_JOBS) --out build/signoff/path
 	signoff sim benches/diagnostics/diagnostics.toml vsw_sweep --corner tt,ss_cold,ff_hot -j $(SIGNOFF_JOBS) --out build/signoff/vsw-sweep
+	signoff sim benches/diagnostics/diagnostics.toml trim_switches --corner tt,ss_cold,ff_hot -j $(SIGNOFF_JOBS) --out build/signoff/trim-switches
 	signoff sim benches/diagnostics/diagnostics.toml release --corner tt,ss_cold,ff_hot --at ramp_us=1,1000,20000 \
 	  -j $(SIGNOFF_JOBS) --out build/signoff/release
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from caval_model import blocks, dac, linearity, noise, runs, spread, tree, tub  # noqa: E402
+from caval_model import blocks, dac, linearity, noise, runs, spread, tree, trim, tub  # noqa: E402
 from caval_model.runs import RunError  # noqa: E402
 from linearity import BadInput, added_figures  # noqa: E402
 
@@ -26,7 +26,11 @@ BLOCKS = [
     ("buffer", ["buffer.txt", "filter.txt"]),
     ("noise", ["noise.txt"]),
 ]
-WHOLE = ("dac", ["dac.txt"])
+WHOLE = ("dac", ["dac.txt", "trim.txt"])
+
+# trim.txt: stage, words and outputs at codes 0 and 1023 of each search trial at 27 C and 1.8 V,
+# then of the readback with the chosen words at the corner
+SEARCH, READBACK = 0, 1
 
 
 def progress(message):
@@ -49,8 +53,79 @@ def environment():
     return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperature
 
 
-def simulate(folder, header, netlist):
-    """Block runs, then the whole DAC at the 32 codes, each timed."""
+def read_trim(folder):
+    """Trials and readback of trim.txt, with the deck's search replayed by the model's search."""
+    path = Path(folder) / "trim.txt"
+    table = runs.read_table(path, 5)
+    if not table[-1, 0] == READBACK or not (table[:-1, 0] == SEARCH).all():
+        raise RunError(f"{path}: expected search trials and then one readback row")
+    if (table[:, 1:3] != np.round(table[:, 1:3])).any():
+        raise RunError(f"{path}: a word is not an integer")
+    trials = iter(table[:-1])
+
+    # replay: the deck must have measured exactly the words that the search asks for, in order
+    def measure(words):
+        row = next(trials, None)
+        if row is None or tuple(row[1:3].astype(int)) != words:
+            taken = "no further trial" if row is None else f"words {tuple(row[1:3].astype(int))}"
+            raise RunError(f"{path}: the search asks for words {words}, where the deck measured {taken}")
+        return row[3], row[4]
+
+    try:
+        words, searched, jacobian = trim.search(measure)
+    except trim.TrimError as error:
+        raise RunError(f"{path}: {error}") from None
+    if next(trials, None) is not None:
+        raise RunError(f"{path}: the deck measured more trials than the search asks for")
+    if tuple(table[-1, 1:3].astype(int)) != words:
+        raise RunError(f"{path}: the readback holds words {tuple(table[-1, 1:3].astype(int))}, "
+                       f"but the search chose {words}")
+    return searched, jacobian, words, trim.errors(*table[-1, 3:5])
+
+
+def trim_figures(folder):
+    trials, jacobian, words, error = read_trim(folder)
+    untrimmed, searched = trials.error(trim.RESET), trials.error(words)
+    first, last = np.array([[1, 0], [1, 1]]) @ jacobian
+    return {
+        "trim_lo": words[0],
+        "trim_hi": words[1],
+        "trimmed_offset_lsb": error[0],
+        "trimmed_span_lsb": error[1],
+        "search_offset_lsb": searched[0],
+        "search_span_lsb": searched[1],
+        "untrimmed_offset_lsb": untrimmed[0],
+        "untrimmed_span_lsb": untrimmed[1],
+        "lo_step_code0_lsb": first[0],
+        "lo_step_code1023_lsb": last[0],
+        "hi_step_code0_lsb": first[1],
+        "hi_step_code1023_lsb": last[1],
+    }
+
+
+def model_trim_figures(parameters, folder):
+    """The model's own words from the same search, and the model at the transistors' words against their readback."""
+    _, _, words, readback = read_trim(folder)
+
+    # The model's ladder leaves the tub out, as the whole DAC does, and its block runs are made at
+    # the corner, so its words are those of a die trimmed at the corner's temperature and supply.
+    try:
+        found, trials, _ = trim.model_search(parameters)
+    except trim.TrimError as error:
+        raise RunError(f"the model's trim search: {error}") from None
+    searched = trials.error(found)
+    difference = trim.errors(*trim.model_ends(parameters, words)) - readback
+    return {
+        "model_trim_lo": found[0],
+        "model_trim_hi": found[1],
+        "model_trimmed_offset_lsb": searched[0],
+        "model_trimmed_span_lsb": searched[1],
+        "trim_agreement_lsb": trim.worst(difference),
+    }
+
+
+def simulate(folder, header, netlist, temperature):
+    """Block runs, then the whole DAC at the 32 codes and its trim, each timed."""
     seconds = {}
     for name, outputs in BLOCKS:
         window = {}
@@ -60,8 +135,8 @@ def simulate(folder, header, netlist):
         seconds[name] = runs.simulate(name, folder, header, netlist, window, outputs)
         progress(f"{name} block run took {seconds[name]:.1f} s")
     name, outputs = WHOLE
-    seconds[name] = runs.simulate(name, folder, header, netlist, None, outputs)
-    progress(f"whole DAC at 32 codes took {seconds[name]:.1f} s")
+    seconds[name] = runs.simulate(name, folder, header, netlist, {"corner_temperature": temperature}, outputs)
+    progress(f"whole DAC at 32 codes and its trim took {seconds[name]:.1f} s")
     return seconds
 
 
@@ -149,11 +224,13 @@ def main():
                 temperature = runs.run_temperature(folder)
         else:
             folder, header, netlist, temperature = environment()
-            simulate(folder, header, netlist)
+            simulate(folder, header, netlist, temperature)
         parameters = blocks.read(folder, temperature)
         whole = read_whole(folder)
         with np.errstate(all="raise"):
             results = figures(parameters, whole)
+        results.update(trim_figures(folder))
+        results.update(model_trim_figures(parameters, folder))
         if not np.isfinite(list(results.values())).all():
             raise RunError(f"{folder}: a figure is not finite")
     except (RunError, BadInput, FloatingPointError, ValueError) as error:

@@ -13,9 +13,14 @@ vref vref 0 {vref}
 * rst_n high from the start
 vrst drive_rst_n 0 {vdd}
 
-* The operating point holds every flop of caval_ctrl at one, so the run starts at code 1023 with
-* ready_sync high, because at code 0 the operating point needs gmin stepping at ss_cold.
-.include $ROOT/build/caval_ctrl_ones.ic
+* The operating point holds the code register and the synchroniser at one, so the run starts at
+* code 1023 with ready_sync high, because at code 0 the operating point needs gmin stepping at
+* ss_cold. The trim words hold their reset words, because nothing clears them during the run.
+.include $ROOT/build/caval_ctrl_untrimmed.ic
+
+* every write to the code register
+vaddr0 drive_addr0 0 0
+vaddr1 drive_addr1 0 0
 
 * Each write is a burst of two 25 ns clock periods, clk held low between bursts. we and the data
 * change on the falling edges around the second rising edge. Bursts at 20 us (code 1023),

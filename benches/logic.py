@@ -10,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "logic"
-TESTBENCHES = {"failures": "caval_ctrl_tb", "reset_unknowns": "caval_ctrl_reset_tb"}
+# The reset test also counts outputs that are known but not at their reset values.
+TESTBENCHES = {"caval_ctrl_tb": ("failures",), "caval_ctrl_reset_tb": ("reset_unknowns", "failures")}
+FIGURES = ("failures", "reset_unknowns")
 KIT_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
 CELL_DELAY = "#0.1"
 
@@ -71,17 +73,20 @@ def run(command, log):
 def simulate(sources, defines, include, folder):
     """Compile and run both testbenches on one view of caval_ctrl."""
     folder.mkdir(parents=True, exist_ok=True)
-    figures = {}
-    for name, top in TESTBENCHES.items():
+    figures = dict.fromkeys(FIGURES, 0)
+    for top, names in TESTBENCHES.items():
         compiled = folder / f"{top}.vvp"
         compile_command = ["iverilog", "-g2012", "-s", top, "-o", str(compiled), f"-I{include}",
                            *defines, *map(str, sources), str(BENCHES / f"{top}.sv")]
         run(compile_command, folder / f"{top}.compile.log")
         output = run(["vvp", "-n", str(compiled)], folder / f"{top}.log")
-        figures[name] = figure(name, output)
+        found = {name: figure(name, output) for name in names}
+        for name, value in found.items():
+            figures[name] += value
         checks = re.search(r"^checks: (\d+)$", output, re.M)
         detail = f" in {checks.group(1)} checks" if checks else ""
-        print(f"  {folder.name} {top}: {figures[name]} {name.replace('_', ' ')}{detail}", flush=True)
+        counts = ", ".join(f"{value} {name.replace('_', ' ')}" for name, value in found.items())
+        print(f"  {folder.name} {top}: {counts}{detail}", flush=True)
     return figures
 
 
@@ -113,7 +118,7 @@ def main():
             views.append(("netlist", [*models, args.netlist], defines))
 
         # simulate each view, then sum its figures
-        totals = dict.fromkeys(TESTBENCHES, 0)
+        totals = dict.fromkeys(FIGURES, 0)
         for view, sources, defines in views:
             print(f"logic: {view} from {sources[-1]}", flush=True)
             folder = args.out / view

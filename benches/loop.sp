@@ -49,7 +49,9 @@ xbuf6 code6 s6 sb6 vsw 0 caval_codebuf
 xbuf7 code7 s7 sb7 vsw 0 caval_codebuf
 xbuf8 code8 s8 sb8 vsw 0 caval_codebuf
 xbuf9 code9 s9 sb9 vsw 0 caval_codebuf
-xcore vref 0 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 tap caval_core
+.include $ROOT/benches/include/trim_reset.sp
+xcore vref 0 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 tap
++ gate_lo6 gate_lo5 gate_lo4 gate_lo3 gate_lo2 gate_lo1 gate_lo0 gate_hi6 gate_hi5 gate_hi4 gate_hi3 gate_hi2 gate_hi1 gate_hi0 caval_core
 xbias ibias ready hold vsw vref vdd 0 caval_bias
 xota tap feedback buffer ibias hold ready vdd 0 caval_ota
 xfilter buffer out 0 caval_filter

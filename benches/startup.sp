@@ -23,6 +23,10 @@ vrst drive_rst_n 0 pwl(0 0 {ramp_us * 1e-6} {vdd})
 .csparam poll = {poll}
 .csparam late = {late}
 
+* every write to the code register
+vaddr0 drive_addr0 0 0
+vaddr1 drive_addr1 0 0
+
 * The host clocks in bursts of two periods until ready_sync reads high, then writes. The first
 * burst writes 512 at both edges, which must be ignored, because the first edge raises only the
 * synchroniser's first flop and the second releases the clear. A poll burst follows, and the burst

@@ -8,7 +8,25 @@ caval string
 
 * reference and window ladder
 vref vref 0 {vref}
-xladder vref tap_0_ tap_1024_ 0 caval_ladder
+xladder vref tap_0_ tap_1024_ 0
++ gate_lo6 gate_lo5 gate_lo4 gate_lo3 gate_lo2 gate_lo1 gate_lo0 gate_hi6 gate_hi5 gate_hi4 gate_hi3 gate_hi2 gate_hi1 gate_hi0 caval_ladder
+
+* trim switches at the reset words (bottom 62, top 49), gates on vref or 0, because the string
+* alone has no supply; a gate on vref turns an NMOS on and holds a PMOS off
+vgatelo0 gate_lo0 vref 0
+vgatelo1 gate_lo1 0 0
+vgatelo2 gate_lo2 0 0
+vgatelo3 gate_lo3 0 0
+vgatelo4 gate_lo4 0 0
+vgatelo5 gate_lo5 0 0
+vgatelo6 gate_lo6 vref 0
+vgatehi0 gate_hi0 0 0
+vgatehi1 gate_hi1 vref 0
+vgatehi2 gate_hi2 vref 0
+vgatehi3 gate_hi3 vref 0
+vgatehi4 gate_hi4 0 0
+vgatehi5 gate_hi5 0 0
+vgatehi6 gate_hi6 vref 0
 
 * string, ports tap[1024] down to tap[0], then vss
 xstring tap_1024_ tap_1023_ tap_1022_ tap_1021_ tap_1020_ tap_1019_ tap_1018_ tap_1017_ tap_1016_ tap_1015_ tap_1014_ tap_1013_ tap_1012_ tap_1011_

@@ -13,13 +13,14 @@ LSB = 0.25 / 1024
 class Model:
     """Output of the DAC at each code from one set of block parameters."""
 
-    def __init__(self, parameters, added=0.0, tub=0.0):
+    def __init__(self, parameters, added=0.0, tub=0.0, ends=None):
         """added: resistance in each unit's step beyond the block run's, such as the drawn jumps.
         tub: current in A from the tree's deep n-well on tap 1024 into its p-well on tap 0.
+        ends: resistances below tap 0 and above tap 1024 in place of the block run's, such as a trim's.
         """
         self.parameters = parameters
         self.units = parameters.units + added
-        self.bottom, self.top = parameters.ends
+        self.bottom, self.top = parameters.ends if ends is None else ends
         self.tub = tub
 
     @cached_property

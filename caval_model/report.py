@@ -16,6 +16,7 @@ SEEDS = 10000
 SLOPE = 1e-5
 PAIR_GRADIENT = 1e-6
 NOMINAL_UNIT = 243.0
+TRIM_FIGURES = ["trim_lo", "trim_hi", "trimmed_offset_lsb", "trimmed_span_lsb"]
 
 
 def samples(roots):
@@ -101,6 +102,39 @@ def corner_figures(folder, jumps):
     }
 
 
+def trimmed_figures(folders):
+    """Words and readback of every sample's trim, and the worst over the samples of one corner."""
+    readbacks = []
+    for _, folder, _ in folders:
+        if not (Path(folder) / "trim.txt").is_file():
+            raise RunError(f"{folder} holds no trim.txt, so its codes bench ran without the window-end trim")
+        p = printed(folder)
+        missing = [name for name in TRIM_FIGURES if name not in p]
+        if missing:
+            raise RunError(f"{Path(folder) / 'command.log'} prints no {', '.join(missing)}")
+        if not np.isfinite([p[name] for name in TRIM_FIGURES]).all():
+            raise RunError(f"{Path(folder) / 'command.log'}: a trim figure is not finite")
+        offset, span = p["trimmed_offset_lsb"], p["trimmed_span_lsb"]
+        readbacks.append({"folder": folder, "words": (round(p["trim_lo"]), round(p["trim_hi"])),
+                          "offset": offset, "span": span, "end": max(abs(offset), abs(offset + span))})
+
+    # worst of each figure, with the folder of the worst end
+    worst = lambda name: max((sample[name] for sample in readbacks), key=abs)
+    return {
+        "samples": len(readbacks),
+        "lo": [sample["words"][0] for sample in readbacks],
+        "hi": [sample["words"][1] for sample in readbacks],
+        "offset": worst("offset"),
+        "span": worst("span"),
+        "end": worst("end"),
+        "folder": max(readbacks, key=lambda sample: sample["end"])["folder"],
+    }
+
+
+def word_range(words):
+    return f"{min(words)}" if min(words) == max(words) else f"{min(words)} to {max(words)}"
+
+
 def pair_table(layout, temperatures):
     """Offset of a 1 mV/mm threshold gradient, drawn pair against side by side, at each corner's temperature."""
     first, second = pair.read_placement(Path(layout) / "caval_ota.placement")
@@ -116,6 +150,7 @@ def pair_table(layout, temperatures):
 
 def write(roots, layout, run_name):
     runs = samples(roots)
+    trimmed = {corner: trimmed_figures(runs[corner]) for corner in CORNERS}
     jumps, placement = drawn_wiring(layout)
     first = {corner: corner_figures(runs[corner][0][1], jumps) for corner in CORNERS}
     lines = []
@@ -125,7 +160,9 @@ def write(roots, layout, run_name):
     add("# Error and noise model")
     add("")
     add("This page is written by caval_model/report.py, which `make model` runs after the codes bench. Every figure on it comes from the model, "
-        "the Python package caval_model, whose parameters come from the block runs of the codes bench. "
+        "the Python package caval_model, whose parameters come from the block runs of the codes bench, except the "
+        "transistors' INL in the agreement table and the trimmed offset and span, which come from the codes bench's "
+        "whole-DAC run. "
         f"{run_name} The block runs hold caval_string, caval_ota, caval_filter and caval_bias extracted from their layouts and the schematics of every other cell. "
         "Where a table gives one sample, its parameters are those of sample 1 of the codes bench at that corner "
         "(folder named in the last column).")
@@ -270,6 +307,32 @@ def write(roots, layout, run_name):
     add("The noise is read at mid-code from the densities of the string's Thevenin resistance and the tree path "
         "(thermal), the bias and buffer (white and flicker, fitted to the noise block run up to 10 kHz), and R_f with "
         "the pin's resistance on the filter and pin capacitance.")
+    add("")
+
+    # trimmed budget
+    add("A die whose window ends are trimmed at test keeps the offset and span error that the codes bench reads "
+        "back at its corner, with the words it found at 27 C and 1.8 V. These two figures come from the transistors "
+        "of the whole DAC, in which caval_string, caval_ota, caval_filter and caval_bias are extracted from their "
+        "layouts and every other cell, the ladder's trim network among them, is a schematic. Each is the worst over "
+        "the corner's samples. The line through the trimmed ends is furthest from the ideal at code 0 or code 1023, "
+        "where the endpoint INL is zero, so the trimmed worst error is bounded by the worse end plus the model's INL "
+        "over all codes, which is the sum given here. INL and noise are the model's, as in the untrimmed budget above.")
+    add("")
+    head = ("| Corner | Samples | Bottom word | Top word | Offset, worst, LSB | Span error, worst, LSB | "
+            "Worse end, worst, LSB | INL, all codes, LSB | Worst error, trimmed, mV | Noise, 1 Hz to 10 MHz, uV |")
+    for gain in GAINS:
+        head += f" At the SiPM, gain {gain}: trimmed, noise |"
+    add(head + " Run folder of the worst end |")
+    add("|" + "---|" * (11 + len(GAINS)))
+    for corner in CORNERS:
+        f, t = first[corner], trimmed[corner]
+        error = (t["end"] + f["inl_all"]) * dac.LSB * 1e3
+        row = (f"| {corner} | {t['samples']} | {word_range(t['lo'])} | {word_range(t['hi'])} | "
+               f"{t['offset']:.3f} | {t['span']:.3f} | {t['end']:.3f} | {f['inl_all']:.3f} | {error:.4f} | "
+               f"{f['noise_uv']:.2f} |")
+        for gain in GAINS:
+            row += f" {gain * error:.2f} mV, {gain * f['noise_uv']:.0f} uV |"
+        add(row + f" {t['folder']} |")
     add("")
     return "\n".join(lines)
 

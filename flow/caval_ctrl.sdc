@@ -18,17 +18,18 @@ set_timing_derate -late 1.05
 
 # ports, counted from the registers' mean clock arrival once the tree is built
 set outside [at_mean_arrival clk]
-set synchronous_inputs [get_ports {we data[*]}]
+set synchronous_inputs [get_ports {we addr[*] data[*]}]
 set asynchronous_inputs [get_ports {rst_n ready}]
 
-# The front-end's registers launch we and data on the same clock. A fifth of the period covers
+# The front-end's registers launch we, addr and data on the same clock. A fifth of the period covers
 # their clock-to-output and wiring, and a minimum of zero makes the flow repair hold for a register
 # right beside the block.
 set_input_delay {*}$outside -max 5.0 $synchronous_inputs
 set_input_delay {*}$outside -min 0.0 $synchronous_inputs
 
-# The front-end samples ready_sync on the same clock. The code bits only set the DAC's tree, which
-# has no clock, but they get the same budget so that their paths stay timed.
+# The front-end samples ready_sync on the same clock. The code bits and trim words only set the
+# DAC's tree and ladder, which have no clock, but they get the same budget so that their paths stay
+# timed.
 set_output_delay {*}$outside -max 5.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 

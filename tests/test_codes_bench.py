@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from caval_model import blocks, dac, linearity, noise, tree, tub  # noqa: E402
+from caval_model import blocks, dac, linearity, noise, tree, trim, tub  # noqa: E402
 
 LSB = 0.25 / 1024
 LOW = 0.75
@@ -33,11 +33,15 @@ def write(path, rows):
     path.write_text("".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows))
 
 
-def write_run(folder, amplitude=0.3, offset=1e-3, conductance=0.0, tap_shift=None):
-    """Block runs and a whole DAC that the model must reproduce exactly, leakage aside."""
+def write_run(folder, amplitude=0.3, offset=1e-3, conductance=0.0, tap_shift=None, window=(0.0, 0.0)):
+    """Block runs, a whole DAC and its trim that the model must reproduce exactly, leakage aside.
+
+    window: tap 0 moved and the taps' span stretched, both in LSB.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text("* written by the test\n.temp 27\n")
-    taps = LOW + (np.arange(1025) + bow(amplitude, np.arange(1025))) * LSB
+    moved, stretch = window
+    taps = LOW + (moved + (np.arange(1025) + bow(amplitude, np.arange(1025))) * (1 + stretch / 1023)) * LSB
     low, high = taps[0], taps[-1]
     write(folder / "string.txt", zip(range(1025), taps))
     write(folder / "ladder.txt", [(0, REFERENCE), (1, CURRENT)])
@@ -66,6 +70,17 @@ def write_run(folder, amplitude=0.3, offset=1e-3, conductance=0.0, tap_shift=Non
         buffered = loaded[code] + offset
         rows.append((code, loaded[code], buffered, buffered * divider, loaded[512], loaded[1024]))
     write(folder / "dac.txt", rows[::-1])
+
+    # trim: the search on the model's own ladder, read back at the same temperature
+    rows = []
+
+    def measure(words):
+        rows.append((0, *words, *trim.model_ends(model.parameters, words)))
+        return rows[-1][3:]
+
+    words, _, _ = trim.search(measure)
+    rows.append((1, *words, *trim.model_ends(model.parameters, words)))
+    write(folder / "trim.txt", rows)
     return folder
 
 
@@ -113,6 +128,10 @@ def test_known_run(tmp_path, amplitude):
     assert result["added_gain_error_pct"] == pytest.approx((divider - 1) * 100, abs=1e-9)
     assert list(result)[:5] == ["dnl_added_lsb", "inl_added_lsb", "inl_agreement_lsb", "offset_mv", "gain_error_pct"]
 
+    # the trim was searched on the model's own ladder
+    assert (result["model_trim_lo"], result["model_trim_hi"]) == (result["trim_lo"], result["trim_hi"])
+    assert result["trim_agreement_lsb"] == pytest.approx(0, abs=1e-6)
+
 
 def test_added_error_from_the_sweep(tmp_path):
     folder = write_run(tmp_path / "run")
@@ -139,6 +158,92 @@ def test_noise_figure(tmp_path):
     assert parameters.capacitance == pytest.approx(CAPACITANCE, rel=1e-9)
     assert result["noise_uv"] == pytest.approx(model.noise() * 1e6, rel=1e-6)
     assert 4 < result["noise_uv"] < 9
+
+
+# check the trim
+
+def ladder_errors(window, offset):
+    """Offset and span error in LSB for every pair of words, from the ladder's own equations.
+
+    One count moves the bottom section by +0.2 segment of its 1,536 and the top by -1/7 of its 410.
+    """
+    moved, stretch = window
+    low = LOW + moved * LSB
+    string = 1024 * LSB * (1 + stretch / 1023) / CURRENT
+    bottom = low / CURRENT * (1536 + 0.2 * (np.arange(128)[:, None] - 62)) / 1536
+    top = (REFERENCE / CURRENT - bottom[62, 0] - string) * (410 - (np.arange(128)[None, :] - 49) / 7) / 410
+    total = bottom + string + top
+    divider = 1e9 / (1e9 + FILTER)
+    first = (REFERENCE * bottom / total + offset) * divider
+    last = (REFERENCE * (bottom + string * 1023 / 1024) / total + offset) * divider
+    return np.stack([(first - LOW) / LSB, (last - first) / LSB - 1023])
+
+
+@pytest.mark.parametrize("window, offset", [((3.0, -2.0), 0.0), ((-3.0, 2.0), 0.0), ((1.0, 4.0), -1e-3)])
+def test_model_trim_known_window(tmp_path, window, offset):
+    result = figures(run("--from", write_run(tmp_path / "run", amplitude=0.0, offset=offset, window=window)))
+    errors = ladder_errors(window, offset)
+    worst = np.abs(errors).max(axis=0)
+    best = np.unravel_index(np.argmin(worst), worst.shape)
+    words = (int(result["model_trim_lo"]), int(result["model_trim_hi"]))
+    print(f"window {window}: words {words}, best of every pair {best}, worst {worst[best]:.4f} LSB")
+    assert result["untrimmed_offset_lsb"] == pytest.approx(errors[0, 62, 49], abs=1e-6)
+    assert result["untrimmed_span_lsb"] == pytest.approx(errors[1, 62, 49], abs=1e-6)
+    assert words == best
+    assert result["model_trimmed_offset_lsb"] == pytest.approx(errors[0][best], abs=1e-6)
+    assert result["model_trimmed_span_lsb"] == pytest.approx(errors[1][best], abs=1e-6)
+    assert worst[best] < 0.1
+
+
+@pytest.mark.parametrize("errors, lower, upper", [
+    ((2.0, 0.0), -1, -1), ((-2.0, 0.0), 1, 1), ((0.0, 2.0), 1, -1), ((0.0, -2.0), -1, 1),
+])
+def test_model_trim_follows_the_error_sign(tmp_path, errors, lower, upper):
+    # A longer bottom section lifts code 0 and shortens the span, and a shorter top section lifts
+    # code 0 and lengthens the span. Code 0 high alone lowers both words, and a long span alone
+    # raises the bottom word and lowers the top one.
+    divider = 1e9 / (1e9 + FILTER)
+    window = (errors[0] + LOW * (1 - divider) / LSB) / divider, (errors[1] + 1023) / divider - 1023
+    result = figures(run("--from", write_run(tmp_path / "run", amplitude=0.0, offset=0.0, window=window)))
+    assert result["untrimmed_offset_lsb"] == pytest.approx(errors[0], abs=1e-6)
+    assert result["untrimmed_span_lsb"] == pytest.approx(errors[1], abs=1e-6)
+    assert np.sign(result["model_trim_lo"] - trim.RESET[0]) == lower
+    assert np.sign(result["model_trim_hi"] - trim.RESET[1]) == upper
+
+
+@pytest.mark.parametrize("first, last, expected", [
+    (0.3, 0.0, 0.3), (-0.3, 0.0, 0.3), (0.0, 0.2, 0.2), (0.0, -0.2, 0.2),
+    (0.1, 0.4, 0.3), (0.3, 0.4, 0.3),
+])
+def test_trim_agreement(tmp_path, first, last, expected):
+    folder = write_run(tmp_path / "run")
+    known = figures(run("--from", folder))
+    rows = np.loadtxt(folder / "trim.txt")
+    rows[-1, 3:] += np.array([first, last]) * LSB
+    write(folder / "trim.txt", rows)
+    result = figures(run("--from", folder))
+    assert result["trimmed_offset_lsb"] == pytest.approx(known["trimmed_offset_lsb"] + first, abs=1e-6)
+    assert result["trimmed_span_lsb"] == pytest.approx(known["trimmed_span_lsb"] + last - first, abs=1e-6)
+    assert result["trim_agreement_lsb"] == pytest.approx(expected, abs=1e-6)
+    assert result["model_trim_lo"] == known["model_trim_lo"] and result["model_trim_hi"] == known["model_trim_hi"]
+
+
+def test_missing_trim(tmp_path):
+    folder = write_run(tmp_path / "run")
+    (folder / "trim.txt").unlink()
+    assert_fails(run("--from", folder), f"cannot read {folder / 'trim.txt'}")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("trim_text.txt", "'1.00050558x4726' is not a number"),
+    ("trim_twice.txt", "the search asks for words (52, 48), where the deck measured words"),
+    ("trim_no_readback.txt", "expected search trials and then one readback row"),
+    ("trim_not_best.txt", "but the search chose (52, 48)"),
+])
+def test_garbled_trim(tmp_path, case, message):
+    folder = write_run(tmp_path / "run")
+    shutil.copy(CASES / "codes" / case, folder / "trim.txt")
+    assert_fails(run("--from", folder), message)
 
 
 # guard the string's draw
@@ -308,9 +413,9 @@ def test_report_names_its_runs(tmp_path):
     assert "Run T is this test." in text
     assert "comes from the model" in text
     for heading in ("## Model against the transistors", "## Linearity yield", "## Gradients and wiring of the drawn string",
-                    "## Offset, gain and the error at the SiPM"):
+                    "## Offset, gain and the error at the SiPM", "Worst error, trimmed, mV"):
         assert heading in text
-    assert text.count("_sample_1 |") == 12
+    assert text.count("_sample_1 |") == 15
     assert "| tt | 0.068 | 10,000 of 10,000 | 0.013 |" in text
     assert text.count("| withheld |") == 1 and "| ss_cold | 1 |" in text
 
@@ -320,4 +425,75 @@ def test_report_needs_every_corner(tmp_path):
     from caval_model.runs import RunError
     write_run(tmp_path / "runs" / "spec" / "codes" / "tt_sample_1")
     with pytest.raises(RunError, match="no codes bench run at ss_cold, ff_hot"):
+        report.write([tmp_path / "runs"], ROOT / "build" / "layout", "")
+
+
+def write_corners(root, readbacks):
+    """Codes bench runs at the three corners, each sample's readback moved by (code 0, code 1023) in LSB."""
+    folders = []
+    for corner, temperature in (("tt", 27), ("ss_cold", -40), ("ff_hot", 80)):
+        for number, moved in enumerate(readbacks.get(corner, [(0.0, 0.0)]), 1):
+            folder = write_run(root / "spec" / "codes" / f"{corner}_sample_{number}")
+            (folder / "header.spice").write_text(f"* {corner}\n.temp {temperature}\n")
+            rows = np.loadtxt(folder / "trim.txt")
+            rows[-1, 3:] += np.array(moved) * LSB
+            write(folder / "trim.txt", rows)
+            (folder / "command.log").write_text(run("--from", folder).stdout)
+            folders.append(folder)
+    return folders
+
+
+def trimmed_row(text, corner):
+    """Fields of the corner's row in the table of the trimmed budget."""
+    table = text.split("Worst error, trimmed, mV")[1].split("\n\n")[0]
+    rows = [line for line in table.splitlines() if line.startswith(f"| {corner} |")]
+    assert len(rows) == 1, table
+    return [field.strip() for field in rows[0].strip("|").split("|")]
+
+
+@pytest.mark.parametrize("readbacks", [[(-0.7, -0.4), (0.0, 0.45)], [(0.0, 0.45), (-0.7, -0.4)]])
+def test_report_trimmed_budget(tmp_path, readbacks):
+    layout = ROOT / "build" / "layout"
+    if not (layout / "caval_string.jumps").exists():
+        pytest.fail(f"{layout} has no jump report; run make layout first")
+    from caval_model import report
+    write_corners(tmp_path / "runs", {"ss_cold": readbacks})
+    text = report.write([tmp_path / "runs"], layout, "")
+    plain = report.printed(tmp_path / "runs" / "spec" / "codes" / "tt_sample_1")
+    base = plain["trimmed_offset_lsb"], plain["trimmed_span_lsb"]
+
+    # Both ends down 0.7 and 0.4 give the worst offset and the worse end at code 0, and code 1023
+    # up 0.45 in the other sample gives the worst span.
+    row = trimmed_row(text, "ss_cold")
+    print(row)
+    worst = readbacks.index((-0.7, -0.4))
+    assert row[1] == "2"
+    assert float(row[4]) == pytest.approx(base[0] - 0.7, abs=1e-3)
+    assert float(row[5]) == pytest.approx(base[1] + 0.45, abs=1e-3)
+    assert float(row[6]) == pytest.approx(abs(base[0] - 0.7), abs=1e-3)
+    assert row[-1].endswith(f"ss_cold_sample_{worst + 1}")
+
+    # the bound at the SiPM: the worse end and the model's INL, times the gain
+    inl = float(row[7])
+    error = (float(row[6]) + inl) * LSB * 1e3
+    assert float(row[8]) == pytest.approx(error, abs=1e-4)
+    assert float(row[10].split(" mV")[0]) == pytest.approx(30 * error, abs=0.01)
+    assert float(row[11].split(" mV")[0]) == pytest.approx(50 * error, abs=0.01)
+    assert trimmed_row(text, "tt")[4] == f"{base[0]:.3f}"
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("trim.txt", "holds no trim.txt, so its codes bench ran without the window-end trim"),
+    ("command.log", "prints no trim_lo, trim_hi, trimmed_offset_lsb, trimmed_span_lsb"),
+])
+def test_report_needs_the_trim(tmp_path, garble, message):
+    from caval_model import report
+    from caval_model.runs import RunError
+    folders = write_corners(tmp_path / "runs", {})
+    if garble == "trim.txt":
+        (folders[1] / "trim.txt").unlink()
+    else:
+        text = (folders[1] / "command.log").read_text()
+        (folders[1] / "command.log").write_text("".join(line + "\n" for line in text.splitlines() if "trim" not in line))
+    with pytest.raises(RunError, match=message):
         report.write([tmp_path / "runs"], ROOT / "build" / "layout", "")

@@ -27,6 +27,7 @@ FLOPS = """
   );
   sky130_fd_sc_hd__dfrtp_4 \\ready_meta$_DFF_PN0_  (.CLK(clknet_1_0__leaf_clk), .D(net3), .Q(ready_meta), .RESET_B(sync_clear_n));
   sky130_fd_sc_hd__dfxtp_1 plain (.CLK(clk), .D(d), .Q(q));
+  sky130_fd_sc_hd__dfstp_2 \\trim_lo[6]$_DFFE_PN1P_  (.CLK(clk), .D(_07_), .Q(trim_lo[6]), .SET_B(ready_sync));
 """
 
 
@@ -40,7 +41,8 @@ def bench(tmp_path, *options):
 
 def patched(tmp_path, patch):
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(FAULTS / patch)], check=True)
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(tmp_path), "-i", str(FAULTS / patch)],
+                   check=True)
     source = tmp_path / "rtl" / "caval_ctrl.sv"
     assert source.read_text() != RTL.read_text()
     return source
@@ -71,6 +73,40 @@ def test_synchronous_clear_leaves_unknowns(tmp_path):
     code, figures, _ = bench(tmp_path, "--rtl-only", "--rtl", str(source))
     assert code == 0
     assert figures["reset_unknowns"] > 0
+    assert figures["failures"] > 0
+
+
+def test_trim_word_not_cleared_leaves_unknowns(tmp_path):
+    source = patched(tmp_path, "trim_hi_not_cleared.patch")
+    code, figures, output = bench(tmp_path, "--rtl-only", "--rtl", str(source))
+    assert code == 0
+    assert figures["reset_unknowns"] > 0
+    assert figures["failures"] > 0
+    assert "trim_hi xxxxxxx" in (tmp_path / "out" / "rtl" / "caval_ctrl_reset_tb.log").read_text()
+
+
+def test_wrong_reset_word_fails_reset_test(tmp_path):
+    # a known but wrong reset word leaves no unknown, so the reset test must count it as a failure
+    source = tmp_path / "caval_ctrl.sv"
+    text = RTL.read_text()
+    assert text.count("TRIM_HI_RESET = 7'd49;") == 1
+    source.write_text(text.replace("TRIM_HI_RESET = 7'd49;", "TRIM_HI_RESET = 7'd16;"))
+    code, figures, output = bench(tmp_path, "--rtl-only", "--rtl", str(source))
+    assert code == 0
+    assert figures["reset_unknowns"] == 0
+    assert re.search(r"^  rtl caval_ctrl_reset_tb: 0 reset unknowns, [1-9]\d* failures$", output, re.M)
+    assert figures["failures"] > 0
+
+
+def test_write_to_address_three_fails(tmp_path):
+    # address 3 taken as the top trim word
+    source = tmp_path / "caval_ctrl.sv"
+    text = RTL.read_text()
+    assert text.count("if (addr == ADDR_TRIM_HI)") == 1
+    source.write_text(text.replace("if (addr == ADDR_TRIM_HI)", "if (addr[1])"))
+    code, figures, _ = bench(tmp_path, "--rtl-only", "--rtl", str(source))
+    assert code == 0
+    assert figures["reset_unknowns"] == 0
     assert figures["failures"] > 0
 
 
@@ -115,7 +151,8 @@ def test_wake_covers_every_flop():
     assert "force dut.\\ready_meta$_DFF_PN0_ .CLK = 1'b1;" in text
     assert "force dut.plain.D = 1'b1;" in text
     assert "release dut.\\ready_meta$_DFF_PN0_ .RESET_B;" in text
-    assert text.count("    release ") == 2 * 3 + 2
+    assert "force dut.\\trim_lo[6]$_DFFE_PN1P_ .SET_B = 1'b1;" in text
+    assert text.count("    release ") == 2 * 4 + 3
     assert "plain.RESET_B" not in text
 
 

@@ -11,8 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-PORTS = ("clk rst_n ready we data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 "
-         "code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ready_sync vdd vss")
+PORTS = ("clk rst_n ready we addr0 addr1 data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 "
+         "code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 "
+         "trim_lo0 trim_lo1 trim_lo2 trim_lo3 trim_lo4 trim_lo5 trim_lo6 "
+         "trim_hi0 trim_hi1 trim_hi2 trim_hi3 trim_hi4 trim_hi5 trim_hi6 ready_sync vdd vss")
 
 
 def convert(tmp_path, netlist="spice_tiny.v", def_file="spice_tiny.def", spef="spice_tiny.spef", kit=KIT):
@@ -116,3 +118,59 @@ def test_unknown_flop_fails(tmp_path):
                            str(tmp_path / "ones.ic")], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert "storage nodes are not known" in done.stderr
+
+
+def start_files(tmp_path, netlist="spice_trim.v", def_file="spice_trim.def", spef="spice_trim.spef"):
+    ones, untrimmed = tmp_path / "ones.ic", tmp_path / "untrimmed.ic"
+    paths = [CASES / netlist, CASES / def_file, CASES / spef, KIT, tmp_path / "caval_ctrl.spice"]
+    done = subprocess.run([sys.executable, "flow/netlist_to_spice.py", *map(str, paths), "--ones", str(ones),
+                           "--untrimmed", str(untrimmed)], cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    return done, ones, untrimmed
+
+
+def test_trim_words_start_at_reset(tmp_path):
+    done, ones, untrimmed = start_files(tmp_path)
+    assert done.returncode == 0, done.stderr
+    prefix = "xcaval.xctrl"
+
+    # every flop at one, set flops and trim words too
+    lines = body(ones.read_text())
+    assert len(lines) == 14 * 5 + 3 + 5
+    assert f".ic v({prefix}.xtrim_lo_0___DFFE_PN0P_.a_761_289)={{1 * vdd}}" in lines
+    assert f".ic v({prefix}.xtrim_lo_0___DFFE_PN0P_.a_543_47)={{0 * vdd}}" in lines
+    assert f".ic v({prefix}.xtrim_lo_6___DFFE_PN1P_.a_1032_413)={{1 * vdd}}" in lines
+    assert f".ic v({prefix}.xtrim_lo_6___DFFE_PN1P_.a_476_47)={{0 * vdd}}" in lines
+    assert f".ic v({prefix}.xcode_0___DFFE_PN0P_.a_1108_47)={{1 * vdd}}" in lines
+    assert sum(line.endswith("={vdd}") for line in lines) == 15
+
+    # reset words 64 and 48: set flops at one, reset flops at zero, the code register at one
+    lines = body(untrimmed.read_text())
+    assert f".ic v({prefix}.xtrim_lo_0___DFFE_PN0P_.a_761_289)={{0 * vdd}}" in lines
+    assert f".ic v({prefix}.xtrim_lo_0___DFFE_PN0P_.a_543_47)={{1 * vdd}}" in lines
+    assert f".ic v({prefix}.xtrim_lo_6___DFFE_PN1P_.a_1032_413)={{1 * vdd}}" in lines
+    assert f".ic v({prefix}.xtrim_hi_5___DFFE_PN1P_.a_1602_47)={{0 * vdd}}" in lines
+    assert f".ic v({prefix}.xcode_0___DFFE_PN0P_.a_761_289)={{1 * vdd}}" in lines
+    high = sorted(line.split("=")[0] for line in lines if line.endswith("={vdd}"))
+    low = sorted(line.split("=")[0] for line in lines if line.endswith("=0"))
+    assert high == [f".ic v({prefix}.{port})" for port in ("code0", "trim_hi4", "trim_hi5", "trim_lo6")]
+    assert low == sorted(f".ic v({prefix}.trim_{word}{bit})" for word, bits in (("lo", range(6)),
+                         ("hi", (0, 1, 2, 3, 6))) for bit in bits)
+
+
+def test_missing_trim_flop_fails(tmp_path):
+    netlist = tmp_path / "renamed.v"
+    netlist.write_text((CASES / "spice_trim.v").read_text().replace("\\trim_hi[3]$", "\\spare_hi[3]$"))
+    definition = tmp_path / "renamed.def"
+    definition.write_text((CASES / "spice_trim.def").read_text().replace("trim_hi\\[3\\]$", "spare_hi\\[3\\]$"))
+    done, ones, untrimmed = start_files(tmp_path, netlist=netlist, def_file=definition)
+    assert done.returncode != 0
+    assert "13 trim flops" in done.stderr
+    assert not untrimmed.exists()
+
+
+def test_untrimmed_needs_trim_flops(tmp_path):
+    done, ones, untrimmed = start_files(tmp_path, netlist="spice_tiny.v", def_file="spice_tiny.def",
+                                        spef="spice_tiny.spef")
+    assert done.returncode != 0
+    assert "0 trim flops" in done.stderr

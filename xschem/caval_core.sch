@@ -11,11 +11,15 @@ C {iopin.sym} -300 -170 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -110 0 0 {name=p4 lab=s[9:0]}
 C {ipin.sym} -300 -80 0 0 {name=p5 lab=sb[9:0]}
 C {iopin.sym} -300 -50 0 0 {name=p6 lab=y}
+C {ipin.sym} -300 -20 0 0 {name=p7 lab=gate_lo[6:0]}
+C {ipin.sym} -300 10 0 0 {name=p8 lab=gate_hi[6:0]}
 C {caval_ladder.sym} 0 0 0 0 {name=xladder}
 C {lab_pin.sym} -120 10 0 0 {name=l1 lab=vref}
 C {lab_pin.sym} -120 30 0 0 {name=l2 lab=tap[0]}
 C {lab_pin.sym} -120 50 0 0 {name=l3 lab=tap[1024]}
 C {lab_pin.sym} -120 70 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} -120 90 0 0 {name=l14 lab=gate_lo[6:0]}
+C {lab_pin.sym} -120 110 0 0 {name=l15 lab=gate_hi[6:0]}
 C {caval_string.sym} 400 0 0 0 {name=xstring}
 C {lab_pin.sym} 280 10 0 0 {name=l5 lab=tap[1024:0]}
 C {lab_pin.sym} 280 30 0 0 {name=l6 lab=vss}

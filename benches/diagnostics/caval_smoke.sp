@@ -17,8 +17,10 @@ vclk clkin 0 pulse(0 {vdd} 2.5n 0.2n 0.2n 12.3n 25n 4)
 * reset released from the start
 vrst rstin 0 {vdd}
 
-* we high across the edges at 52.5 ns and 77.5 ns
+* we high across the edges at 52.5 ns and 77.5 ns, both writes to the code register
 vwe wein 0 pwl(0 0 40n 0 40.2n {vdd})
+vaddr0 addrin0 0 0
+vaddr1 addrin1 0 0
 
 * code 666 (10 1001 1010) from 40 ns, then its complement 357 from 65 ns
 vdata0 datain0 0 pwl(0 0 65n 0 65.2n {vdd})
@@ -36,6 +38,8 @@ vdata9 datain9 0 pwl(0 0 40n 0 40.2n {vdd} 65n {vdd} 65.2n 0)
 rclk clkin clk 1k
 rrst rstin rst_n 1k
 rwe wein we 1k
+raddr0 addrin0 addr0 1k
+raddr1 addrin1 addr1 1k
 rdata0 datain0 data0 1k
 rdata1 datain1 data1 1k
 rdata2 datain2 data2 1k
@@ -48,7 +52,7 @@ rdata8 datain8 data8 1k
 rdata9 datain9 data9 1k
 
 * caval, the front-end's ready_sync input and the regulator's reference pin
-xcaval vdd 0 vref clk rst_n we data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 ready_sync out caval
+xcaval vdd 0 vref clk rst_n we addr0 addr1 data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 ready_sync out caval
 cready ready_sync 0 20f
 cpin out 0 20p
 rpin out 0 1g

@@ -14,10 +14,12 @@ vdd vdd 0 pwl(0 {vdd} {dip_start} {vdd} {dip_start + 10u} {dip_v} {dip_start + 1
 vref vref 0 {vref}
 vrst drive_rst_n 0 {vdd}
 
-* start at code 1023 with ready_sync high, every flop of caval_ctrl at one, and no clock
-.include $ROOT/build/caval_ctrl_ones.ic
+* start at code 1023 with ready_sync high, the trim words at their reset words, and no clock
+.include $ROOT/build/caval_ctrl_untrimmed.ic
 vclk drive_clk 0 0
 vwe drive_we 0 0
+vaddr0 drive_addr0 0 0
+vaddr1 drive_addr1 0 0
 vdata0 drive_data0 0 0
 vdata1 drive_data1 0 0
 vdata2 drive_data2 0 0

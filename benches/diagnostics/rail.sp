@@ -24,7 +24,8 @@ xbufa6 code0 sa6 sba6 vswa 0 caval_codebuf
 xbufa7 code0 sa7 sba7 vswa 0 caval_codebuf
 xbufa8 code0 sa8 sba8 vswa 0 caval_codebuf
 xbufa9 code9 sa9 sba9 vswa 0 caval_codebuf
-xcorea vref 0 sa9 sa8 sa7 sa6 sa5 sa4 sa3 sa2 sa1 sa0 sba9 sba8 sba7 sba6 sba5 sba4 sba3 sba2 sba1 sba0 ya caval_core
+xcorea vref 0 sa9 sa8 sa7 sa6 sa5 sa4 sa3 sa2 sa1 sa0 sba9 sba8 sba7 sba6 sba5 sba4 sba3 sba2 sba1 sba0 ya
++ gate_lo6 gate_lo5 gate_lo4 gate_lo3 gate_lo2 gate_lo1 gate_lo0 gate_hi6 gate_hi5 gate_hi4 gate_hi3 gate_hi2 gate_hi1 gate_hi0 caval_core
 cya ya 0 0.6p
 
 * copy B: through caval_rail
@@ -40,7 +41,13 @@ xbufb6 code0 sb6 sbb6 vswb 0 caval_codebuf
 xbufb7 code0 sb7 sbb7 vswb 0 caval_codebuf
 xbufb8 code0 sb8 sbb8 vswb 0 caval_codebuf
 xbufb9 code9 sb9 sbb9 vswb 0 caval_codebuf
-xcoreb vref 0 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 sbb9 sbb8 sbb7 sbb6 sbb5 sbb4 sbb3 sbb2 sbb1 sbb0 yb caval_core
+
+* trim gates of both copies, from copy B's rail
+vtrimrail vswb vsw 0
+.include $ROOT/benches/include/trim_reset.sp
+
+xcoreb vref 0 sb9 sb8 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 sbb9 sbb8 sbb7 sbb6 sbb5 sbb4 sbb3 sbb2 sbb1 sbb0 yb
++ gate_lo6 gate_lo5 gate_lo4 gate_lo3 gate_lo2 gate_lo1 gate_lo0 gate_hi6 gate_hi5 gate_hi4 gate_hi3 gate_hi2 gate_hi1 gate_hi0 caval_core
 cyb yb 0 0.6p
 
 .control

@@ -1,9 +1,9 @@
 caval model string
 * string taps with every mismatched instance that precedes the string in caval_dac, in the same order
 
-* Mismatch is drawn per instance in netlist order, so the rail, the ten code buffers and the
-* ladder stand here exactly as they precede the string in caval_dac, and every source, probe
-* and plain element follows the cells.
+* Mismatch is drawn per instance in netlist order, so the rail, the ten code buffers, the
+* fourteen trim buffers and the ladder stand here exactly as they precede the string in
+* caval_dac, and every source, probe and plain element follows the cells.
 
 * filtered rail and code buffers, as in caval_dac
 xrail vdd vsw 0 caval_rail
@@ -18,8 +18,25 @@ xbuf7 code7 s7 sb7 vsw 0 caval_codebuf
 xbuf8 code8 s8 sb8 vsw 0 caval_codebuf
 xbuf9 code9 s9 sb9 vsw 0 caval_codebuf
 
+* trim word buffers, as in caval_dac
+xlobuf0 trim_lo0 lo_s0 gate_lo0 vsw 0 caval_codebuf
+xlobuf1 trim_lo1 lo_s1 gate_lo1 vsw 0 caval_codebuf
+xlobuf2 trim_lo2 lo_s2 gate_lo2 vsw 0 caval_codebuf
+xlobuf3 trim_lo3 lo_s3 gate_lo3 vsw 0 caval_codebuf
+xlobuf4 trim_lo4 lo_s4 gate_lo4 vsw 0 caval_codebuf
+xlobuf5 trim_lo5 lo_s5 gate_lo5 vsw 0 caval_codebuf
+xlobuf6 trim_lo6 lo_s6 gate_lo6 vsw 0 caval_codebuf
+xhibuf0 trim_hi0 hi_s0 gate_hi0 vsw 0 caval_codebuf
+xhibuf1 trim_hi1 hi_s1 gate_hi1 vsw 0 caval_codebuf
+xhibuf2 trim_hi2 hi_s2 gate_hi2 vsw 0 caval_codebuf
+xhibuf3 trim_hi3 hi_s3 gate_hi3 vsw 0 caval_codebuf
+xhibuf4 trim_hi4 hi_s4 gate_hi4 vsw 0 caval_codebuf
+xhibuf5 trim_hi5 hi_s5 gate_hi5 vsw 0 caval_codebuf
+xhibuf6 trim_hi6 hi_s6 gate_hi6 vsw 0 caval_codebuf
+
 * ladder and string, as in caval_core
-xladder vref tap_0_ tap_1024_ 0 caval_ladder
+xladder vref tap_0_ tap_1024_ 0
++ gate_lo6 gate_lo5 gate_lo4 gate_lo3 gate_lo2 gate_lo1 gate_lo0 gate_hi6 gate_hi5 gate_hi4 gate_hi3 gate_hi2 gate_hi1 gate_hi0 caval_ladder
 xstring tap_1024_ tap_1023_ tap_1022_ tap_1021_ tap_1020_ tap_1019_ tap_1018_ tap_1017_ tap_1016_ tap_1015_ tap_1014_
 + tap_1013_ tap_1012_ tap_1011_ tap_1010_ tap_1009_ tap_1008_ tap_1007_ tap_1006_ tap_1005_ tap_1004_ tap_1003_
 + tap_1002_ tap_1001_ tap_1000_ tap_999_ tap_998_ tap_997_ tap_996_ tap_995_ tap_994_ tap_993_ tap_992_ tap_991_
@@ -122,6 +139,22 @@ rcode5 0 code5 1k
 rcode6 0 code6 1k
 rcode7 0 code7 1k
 rcode8 0 code8 1k
+
+* trim words at reset (bottom 62, top 49) through the same impedance
+rtrimlo0 0 trim_lo0 1k
+rtrimlo1 high trim_lo1 1k
+rtrimlo2 high trim_lo2 1k
+rtrimlo3 high trim_lo3 1k
+rtrimlo4 high trim_lo4 1k
+rtrimlo5 high trim_lo5 1k
+rtrimlo6 0 trim_lo6 1k
+rtrimhi0 high trim_hi0 1k
+rtrimhi1 0 trim_hi1 1k
+rtrimhi2 0 trim_hi2 1k
+rtrimhi3 0 trim_hi3 1k
+rtrimhi4 high trim_hi4 1k
+rtrimhi5 high trim_hi5 1k
+rtrimhi6 0 trim_hi6 1k
 
 .control
 

@@ -4,7 +4,10 @@ module caval_ctrl (clk,
     rst_n,
     we,
     code,
-    data);
+    data,
+    addr,
+    trim_lo,
+    trim_hi);
  input clk;
  input ready;
  output ready_sync;
@@ -12,6 +15,9 @@ module caval_ctrl (clk,
  input we;
  output [9:0] code;
  input [9:0] data;
+ input [1:0] addr;
+ output [6:0] trim_lo;
+ output [6:0] trim_hi;
 
  wire net1;
 

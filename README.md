@@ -81,21 +81,21 @@ Leaf cells are xschem schematics under xschem/, each size with its reason beside
 
 | Cell | View | Ports | Content |
 |---|---|---|---|
-| caval_ladder | xschem leaf | vref, lo, hi, vss | res_high_po segments 2.85 um x 3.1 um, the unit's length: 1,536 below the string and 410 above |
+| caval_ladder | xschem leaf | vref, lo, hi, vss, gate_lo[6:0], gate_hi[6:0] | res_high_po segments 2.85 um x 3.1 um, the unit's length, 1,549 below the string and 417 above; the trim network, in which each bit shunts its own portion of segments through a string of segments and a switch (NMOS at the vss end for the bottom word, PMOS from vref for the top); the tree's leakage returned by junction replicas on hi and lo |
 | caval_string | xschem leaf, drawn | tap[1024:0], vss | 1,024 res_high_po units, 5.73 um x 3.1 um, each its own instance, drawn by layout/caval_string.tcl |
 | caval_mux2 | xschem leaf | a0, a1, y, s, sb, nwell, pwell, vss | two transmission gates, nfet_01v8_lvt in a deep n-well and pfet_01v8, 3 um / 0.15 um |
 | caval_tree | xschem bus level | in[1023:0], y, s[9:0], sb[9:0], nwell, pwell, vss | 1,023 caval_mux2 in ten levels, bit 0 at the leaves |
-| caval_core | xschem bus level | vref, vss, s[9:0], sb[9:0], y | ladder, string and tree, with the tree's p-well on tap[0] and its n-well on tap[1024] |
+| caval_core | xschem bus level | vref, vss, s[9:0], sb[9:0], y, gate_lo[6:0], gate_hi[6:0] | ladder, string and tree, with the tree's p-well on tap[0] and its n-well on tap[1024] |
 | caval_codebuf | xschem leaf | d, s, sb, vsw, vss | two inverters on vsw, hvt PMOS 2 um / 0.35 um so that their leakage does not droop vsw |
 | caval_rail | xschem leaf | vdd, vsw, vss | 9.6 MOhm res_high_po into a 500 pF MOS reservoir, with a diode that charges vsw at power-up |
 | caval_ota | xschem leaf, drawn | inp, inn, out, ibias, hold, ready, vdd, vss | two-stage Miller OTA, nfet_01v8_lvt input pair 80 um / 2 um, held off with its output at vss while hold is high; drawn by layout/caval_ota.tcl |
 | caval_bias | xschem leaf, drawn | ibias, ready, hold, vsw, vref, vdd, vss | beta multiplier with start-up, 1 uA out; ready latches once the current is established, vref is present and vsw has passed vref, and until then an hvt PMOS bypasses the rail filter and hold keeps the buffer off; drawn by layout/caval_bias.tcl |
 | caval_filter | xschem leaf, drawn | in, out, vss | Rf 770 kOhm res_high_po, Cf 200 pF cap_mim_m3_1; drawn by layout/caval_filter.tcl |
-| caval_dac | SPICE top | vdd, vss, vref, code0..code9, ready, out | rail, code buffers, core, bias, OTA, filter |
-| caval_ctrl | SystemVerilog, routed | clk, rst_n, ready, we, data[9:0], code[9:0], ready_sync | code register loaded on clk while we is high, cleared while ready_sync is low; ready through a two-flop synchroniser cleared while rst_n or ready is low |
-| caval | SPICE top | vdd, vss, vref, clk, rst_n, we, data0..data9, ready_sync, out | caval_ctrl as routed, and caval_dac |
+| caval_dac | SPICE top | vdd, vss, vref, code0..code9, trim_lo0..trim_lo6, trim_hi0..trim_hi6, ready, out | rail, code buffers, trim buffers, core, bias, OTA, filter |
+| caval_ctrl | SystemVerilog, routed | clk, rst_n, ready, we, addr[1:0], data[9:0], code[9:0], trim_lo[6:0], trim_hi[6:0], ready_sync | code register (address 0) and trim words (addresses 1 and 2) loaded on clk while we is high, held at 0, 62 and 49 while ready_sync is low; ready through a two-flop synchroniser cleared while rst_n or ready is low |
+| caval | SPICE top | vdd, vss, vref, clk, rst_n, we, addr0, addr1, data0..data9, ready_sync, out | caval_ctrl as routed, and caval_dac |
 
-caval_ctrl (rtl/caval_ctrl.sv) goes through the stock OpenROAD flow on sky130hd as part of the build (`make flow`, flow/run.sh), with a 25 ns clock, the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate. The routed netlist has 54 cells with devices (12 dfrtp_1 flops, 10 enable muxes, a clock tree of three clkbuf_8, and port and hold buffers) on a 60 um x 60 um die. flow/netlist_to_spice.py writes it as build/caval_ctrl.spice with each routed net's extracted capacitance as its wire load, and the benches simulate the kit's cells from their own layouts, extracted by signoff (`parasitics = "c"`), because the kit's cell SPICE has no junction areas. spice/caval.spice joins it to caval_dac.
+caval_ctrl (rtl/caval_ctrl.sv) goes through the stock OpenROAD flow on sky130hd as part of the build (`make flow`, flow/run.sh), with a 25 ns clock, the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate. The routed netlist has 101 cells with devices (26 flops, of which the 8 that hold the trim words' ones at reset are dfstp_1 set flops, 24 enable muxes, a clock tree of three clkbuf_8, 40 hold buffers and port buffers) on a 60 um x 60 um die. flow/netlist_to_spice.py writes it as build/caval_ctrl.spice with each routed net's extracted capacitance as its wire load, and the benches simulate the kit's cells from their own layouts, extracted by signoff (`parasitics = "c"`), because the kit's cell SPICE has no junction areas. spice/caval.spice joins it to caval_dac.
 
 ## Benches
 
@@ -106,7 +106,7 @@ The CPU time is the sum of each run's duration in run H (one ngspice thread a ru
 | Bench | Circuit | Analysis | Figures | Runs | CPU time |
 |---|---|---|---|---|---|
 | taps | caval_core with its code buffers and rail, code 512 held | op, all 1,025 taps written out, extractor as post script | dnl_lsb, min_step_lsb, inl_lsb, tap0_v, tap1024_v | 30 samples at each of 3 corners | 59.0 min (30 s to 73 s a run) |
-| codes | block decks of the string (with every cell that precedes it in caval_dac), two tree cells, the buffer and its noise, then caval_dac at 32 codes (benches/codes.py) | op and .noise of the blocks, the model, and one dc sweep of the whole DAC, whose taps and output give the added linearity and the transistor side of the model | dnl_added_lsb, inl_added_lsb, inl_agreement_lsb, offset_mv and gain_error_pct (the model's, untrimmed), the model's and the transistors' INL, the largest difference of the 32 taps from the model's, the tub's estimated leakage, noise | 5 samples at each of 3 corners, and once at tt without mismatch | 89.0 min (3.2 to 8.5 min a run) |
+| codes | block decks of the string (with every cell that precedes it in caval_dac), two tree cells, the buffer and its noise, then caval_dac at 32 codes and its trim (benches/codes.py) | op and .noise of the blocks, the model, and one dc sweep of the whole DAC, whose taps and output give the added linearity and the transistor side of the model; then, in the same run, the trim search at 27 C and 1.8 V and the readback of codes 0 and 1023 at the corner | dnl_added_lsb, inl_added_lsb, inl_agreement_lsb, offset_mv and gain_error_pct (the model's, untrimmed), the model's and the transistors' INL, the largest difference of the 32 taps from the model's, the tub's estimated leakage, noise; trim_lo, trim_hi, trimmed_offset_lsb, trimmed_span_lsb, the steps of both words, the model's own words and trim_agreement_lsb | 5 samples at each of 3 corners, and once at tt without mismatch | 89.0 min (3.2 to 8.5 min a run) |
 | psrr | caval_dac, code 512 | ac from vdd, 1 Hz to 10 MHz, 20 points a decade | psrr_db | 3 corners | 1.7 min |
 | noise | caval_dac, code 512 | .noise at the output, 1 Hz to 10 MHz, 5 points a decade | vn_uv, density_1hz_nv | 3 corners | 7.0 min (2.2 to 2.4 min a run) |
 | settle | caval_dac | tran, all bits from 1023 to 0 and back | settle_ms | 3 corners | 4.6 min |
@@ -122,7 +122,7 @@ The CPU time is the sum of each run's duration in run H (one ngspice thread a ru
 | filter_step | caval_filter extracted, driven by an ideal 250 mV step through the pin load (signoff/caval_filter.toml) | tran, up and down, settling to 0.5 LSB | settle_ms | 3 corners | under 10 s in all; DRC, LVS and extraction about 65 s |
 | bias_start | caval_bias extracted from rest, ibias into a diode-connected copy of the buffer's M0, vsw on the rail (signoff/caval_bias.toml) | tran through a supply ramp of 1 us and of 1 ms, fails unless ready has risen | ibias_ua | 2 ramps at each of 3 corners | 0.4 min (2 s to 5 s a run); DRC, LVS and extraction about 6 s |
 
-Seven planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the checks catch a designer's slip. In signoff/caval.toml, the buffer's zero resistor drawn a tenth of its length must fail the phase margin; the ladder's top drawn with twice its segments must fail the row model_offset, because it moves the window to 0.642 V to 0.857 V and the model's untrimmed offset at code 0 with it, while every other row of the codes bench compares with the same run's taps and cancels the shift; and the code register cleared ahead of the synchroniser must fail the logic bench. In each drawn block's configuration one broken connection must fail LVS: a tap label moved in the string, the zero resistor's head on the wrong trunk of the buffer, one column of Cf left off out, and one unit of the bias's 1 : 4 pair strapped to vss.
+Eight planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the checks catch a designer's slip. In signoff/caval.toml, the buffer's zero resistor drawn a tenth of its length must fail the phase margin; the fixed part of the ladder's top drawn in string units (550 segments instead of 275) must fail the row model_offset, because it moves the window to about 0.67 V to 0.90 V and the model's untrimmed offset at code 0 with it, while every other untrimmed row of the codes bench compares with the same run's taps and cancels the shift; the code register cleared ahead of the synchroniser must fail the logic bench; and the top trim word left out of the reset must fail the reset test (logic_reset). In each drawn block's configuration one broken connection must fail LVS: a tap label moved in the string, the zero resistor's head on the wrong trunk of the buffer, one column of Cf left off out, and one unit of the bias's 1 : 4 pair strapped to vss.
 
 In run H, signoff/caval.toml took 240.0 CPU-minutes in its benches (37 minutes of wall time for its rows) and 4.9 minutes of wall time in its three planted faults (the zero resistor fault reruns the loop bench at three corners, the ladder fault one codes run at tt, the logic fault the logic bench). The four block configurations took about 4 minutes together. Run H took 46 minutes in all, build and unit tests included, with 7 jobs on 8 cores. The CPU-time history of the benches, with run G and run T of the version before the blocks were drawn, is in the note CPU time of the benches.
 

@@ -5,13 +5,14 @@ Caval is a 10-bit voltage DAC on SKY130 for the reference pin of a SiPM bias reg
 ## Block diagram
 
 ```
-vref 1.2 V -- ladder top -- tap[1024] 1.000 V
-                             |  string, 1,024 res_high_po units
-                           tap[0]    0.750 V -- ladder bottom -- vss
+vref 1.2 V -- ladder top (trim_hi) -- tap[1024] 1.000 V
+                                        |  string, 1,024 res_high_po units
+                                      tap[0]    0.750 V -- ladder bottom (trim_lo) -- vss
 
 tap[1023:0] --> tree 1024:1 --> OTA (unity gain) --> Rf 770k --+--> out --> regulator pin
                   ^ s[9:0], sb[9:0]     ^ ibias                Cf 200p
-clk, we, data --> caval_ctrl --> code buffers    bias --> ready  |
+clk, we, addr,
+data --> caval_ctrl --> code and trim buffers  bias --> ready  |
 rst_n        ready_sync <--      ^ vsw                          vss
 vdd 1.8 V --> caval_rail --> vsw (code buffers)
 ```
@@ -28,17 +29,20 @@ caval_ctrl holds the code in a ten-bit register. The code buffers drive a binary
 | clk | input | CMOS, vdd | front-end clock, 25 ns period; it needs to run only around writes |
 | rst_n | input | CMOS, vdd | asynchronous reset, active low; clears the code and ready_sync |
 | we | input | CMOS, vdd | write enable, sampled on the rising edge of clk |
-| data0 to data9 | input | CMOS, vdd | code, data0 the least significant bit, sampled with we |
+| addr0, addr1 | input | CMOS, vdd | register address, sampled with we: 0 code, 1 trim_lo, 2 trim_hi, 3 none |
+| data0 to data9 | input | CMOS, vdd | code or trim word, data0 the least significant bit, sampled with we |
 | ready_sync | output | CMOS, vdd | high once the bias is up and synchronised to clk; writes are accepted only while it is high |
 | out | output | 0.750 V to 1.000 V | reference for the regulator's pin, 20 pF in parallel with 1 GOhm |
 
 ## Register interface
 
-| Register | Bits | Reset | Access | Function |
-|---|---|---|---|---|
-| code | 10 | 0 | write only, by we and data on the rising edge of clk | output V(tap[0]) + code x LSB |
+| Register | Address | Bits | Reset | Access | Function |
+|---|---|---|---|---|---|
+| code | 0 | 10 | 0 | write only, by we and data on the rising edge of clk | output V(tap[0]) + code x LSB |
+| trim_lo | 1 | 7, data0 to data6 | 62 | write only, as code | bottom of the window: one count raises code 0 by 0.15 LSB and code 1023 by 0.07 LSB |
+| trim_hi | 2 | 7, data0 to data6 | 49 | write only, as code | top of the window: one count raises code 0 by 0.18 LSB and code 1023 by 0.24 LSB |
 
-The code is written on a rising edge of clk while we is high and ready_sync is high. The front-end launches we and data on the same clock; they must arrive within 5 ns of the rising edge that launches them (the flow's input delay), so they are stable for the following edge. The register is cleared asynchronously while ready_sync is low, and ready_sync is cleared asynchronously while rst_n is low or while the bias's ready is low. After ready rises, ready_sync rises on the second rising edge of clk, and a write on either of those two edges is ignored.
+A register is written on a rising edge of clk while we is high, addr selects it and ready_sync is high; address 3 writes nothing, and a trim write ignores data7 to data9. The front-end launches we, addr and data on the same clock; they must arrive within 5 ns of the rising edge that launches them (the flow's input delay), so they are stable for the following edge. All three registers return to their reset words asynchronously while ready_sync is low, and ready_sync is cleared asynchronously while rst_n is low or while the bias's ready is low. After ready rises, ready_sync rises on the second rising edge of clk, and a write on either of those two edges is ignored.
 
 The clock can stop between writes. A burst of two periods is enough for a write once ready_sync is high, and the first burst after power-up or reset needs three (two to raise ready_sync, one to write). The output settles within 0.5 LSB 2 ms after a full-scale write at every corner.
 
@@ -130,7 +134,7 @@ A dip of vdd below its operating range either leaves the code in place or clears
 
 Where the code is kept, ready and ready_sync stay high, the buffer keeps running from the dipped supply as far as it can, and the output falls by the amount given and returns to within 0.5 LSB of its final value 0.87 ms to 1.59 ms after the supply is back; 2.9 ms after the dip it stands within 0.26 LSB of its level before the dip (the remainder was not traced; vsw's slow recharge through the rail filter is the likely part). Where ready falls, the power-up sequence runs again: the buffer is held, the register holds code 0 once ready_sync is low, and the output settles at V(tap[0]) after ready rises again.
 
-A host that keeps the code across a brown-out therefore watches ready_sync: if it has read low at any time since the last write, it waits for ready_sync to read high and writes the code again, as at power-up. ready_sync is cleared at once while ready is low and rises again only on the second clock edge after ready has risen, so with the clock stopped between writes it stays low until the host's next burst; with a running clock, a host should sample it on every clock in its own logic, because how long it stays low after the shortest dip that clears the code was not measured. If ready_sync stayed high, the code is intact, and the output is within 0.5 LSB again 1.6 ms after the supply is back in range. Dips shorter or longer than 100 us, and slower edges, were not simulated.
+A host that keeps the code across a brown-out therefore watches ready_sync: if it has read low at any time since the last write, it waits for ready_sync to read high and writes both trim words and the code again, as at power-up. ready_sync is cleared at once while ready is low and rises again only on the second clock edge after ready has risen, so with the clock stopped between writes it stays low until the host's next burst; with a running clock, a host should sample it on every clock in its own logic, because how long it stays low after the shortest dip that clears the code was not measured. If ready_sync stayed high, the code is intact, and the output is within 0.5 LSB again 1.6 ms after the supply is back in range. Dips shorter or longer than 100 us, and slower edges, were not simulated.
 
 ## Offset and gain error
 
