@@ -153,6 +153,8 @@ Run P measured the two-core CI as CI runs it, with no SIGNOFF_JOBS set: `taskset
 
 On the same taps bench, whose circuit the drawn blocks do not enter, this commit finished in half the parent's time, because seven jobs on two cores stretched each taps run to 257 s against 36 s with two, a factor of 7 where sharing the cores alone would give 3.5. The drawn blocks themselves add 2.3 % of equations to a whole-DAC run (above). Neither run reached its end, so the two-core time of the whole CI is not measured, and the 100-minute two-core target of the pending list stays open. Scaled from run H's 240 CPU-minutes of benches at two jobs, this commit would take about 130 minutes on two cores, faults, blocks and build included, of this machine as it ran that day (taps took 36 s a run here against 39 s in run H), an estimate, not a measurement.
 
+Run Q paired the two-core CI of the trim's commit 973b1a1 (`taskset -c 0,1`) with its parent 50c36ea (`taskset -c 2,3`), each in a fresh clone with no SIGNOFF_JOBS set and 2 jobs, started 25 s apart, while run K used the other four cores. Both were stopped after 38.6 minutes, because run K's codes runs had slowed to about 24 minutes each under the load and would have neared signoff's 30-minute limit. By then the parent had finished all 90 taps runs and started its codes runs, and this commit had finished 68: its taps runs took 56.7 s against 41.7 s (medians), 36 % longer. ngspice's `rusage all` on one taps run of each (tt sample 1 of each clone, run one after the other on the cores that run K left free) traces it to the set-up: subcircuit and parameter expansion 36.8 s against 26.2 s and parsing 24.0 s against 15.4 s, with 31,385 circuit equations against 27,817 and the operating point's own time nearly equal (11.7 s against 10.1 s). The trim's shunt strings are 1,570 more res_high_po segments, each a kit subcircuit of four elements, and every whole-DAC run pays for them. Strings of fewer, narrower pieces with the segment's share of contact head would track over temperature as well with about half the pieces; that was not tried. The whole two-core time is not measured, and the cost row stays on the pending list.
+
 ## Layout
 
 Each drawn block has one short Magic Tcl script under layout/, with the placement that its matching needs, its straps and its metal rules, run by `make layout`. Each is DRC-clean in Magic and KLayout and matches its schematic in netgen (run H). The sizes are the bounding boxes that the scripts print.
