@@ -23,7 +23,10 @@ after 38 of the 90 taps runs. Run H is the CI run (`bash .ci/run`) in a fresh cl
 commit b5e854c with an empty HOME, 7 jobs on 8 cores, with the buffer, the filter and the
 bias drawn and extracted; run H0 is the same script on its parent with the drawn blocks,
 commit 6ace296, under `taskset -c 0-5` (6 jobs). Run P is the pair of two-core runs in the
-README (Sign-off cost).
+README (Sign-off cost). Run K is the CI run (`bash .ci/run`) in a fresh clone of commit
+973b1a1, with the trim, under `taskset -c 4-7` with an empty HOME (4 jobs), run S the
+trim_switches diagnostic of `make diagnostics` on the same commit, and run Q the pair of
+two-core runs of that commit and its parent in the README, stopped after 38.6 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -449,26 +452,49 @@ README (Sign-off cost).
        drive, and a 20 um PMOS spreads by about 2.3 kOhm over the corners, 8 LSB at
        tap[1024] (estimate).
      - high
-     - The top word shunts part of the top section through a PMOS in series with a much
-       larger resistor, and the bottom word's switches sit at the vss end.
-     - Belongs to the trim, which is not built. Its test is the window ends at the middle
-       word and both extremes at every corner, against 0.1 LSB.
+     - Each trim bit shunts its own portion of the ladder through a string of the ladder's
+       own segments and a switch, so that a switch's resistance enters scaled by
+       (P / (P + Rx))^2: 1/25 for the bottom word's NMOS (4 um, at the vss end), 1/49 and
+       1/196 for the top word's PMOS (40 um and 16 um, from vref, in n-wells on vref).
+       The shunt strings were first 0.35 um poly, which moved each step by 2 % to 3 %
+       between corners (note: Trim shunts in narrow poly).
+     - The trim_switches diagnostic (make diagnostics, run S: commit 973b1a1, ladder and
+       string alone, schematic, no mismatch) reads both ends at words 0 and 127 of each
+       word, at the reset words and at two pairs between, against the ends that ideal
+       switches would give. Across tt, ss_cold and ff_hot a fixed pair of words moves by
+       at most 0.077 LSB (code 0 at bottom 0 and top 127), against 0.1 LSB; the figures
+       hold the leakage replicas' own current, which this bench has no tree to cancel.
    * - G3
      - Trimmed rows that search the words again at each corner cannot see the span's
        drift from 27 C to 80 C, about 3 LSB at code 1023 (estimate).
      - high
      - The codes bench finds the words at 27 C and 1.8 V and reads codes 0 and 1023 at the
-       corner's own temperature and supply with the same words.
-     - Belongs to the trim, which is not built. Its test is rows of the project's own on
-       the trimmed offset and span read that way.
+       corner's own temperature and supply with the same words, in the same ngspice run.
+       The drift was real: the tree's floating nodes pass about 2 nA from tap[1024] into
+       tap[0] at ff and 80 C, and words found at 27 C left code 0 1.90 LSB high and the
+       span 2.20 LSB short at ff_hot (note: Trimmed window at ff_hot). The ladder now
+       returns that current with junction replicas of the tree's devices on hi and lo.
+     - Rows trimmed_offset and trimmed_span (project's own, within 0.5 LSB, 5 samples at
+       each corner). In run K (stopped before its ff_hot samples) the trimmed offset lies within
+       -0.07 to +0.05 LSB at tt and -0.72 to -0.40 LSB at ss_cold, and the span within -0.06 to
+       +0.08 LSB; one ss_cold sample misses the offset row, which stands on the pending list
+       (note: Trimmed offset at ss_cold with mismatch). Without mismatch (run W, the working
+       tree of that commit) ff_hot gives -0.03 and +0.17 LSB.
    * - G4
      - With vref fixed each trim section moves both window ends, so a word set from the
        offset alone shrinks the span by up to 8 LSB.
      - medium
-     - The ranges come from the inverse of the coupling matrix, and both words are solved
-       together from steps measured in the same run.
-     - Belongs to the trim, which is not built. Its test is the trimmed rows at every
-       corner and sample of the codes bench.
+     - The two words are solved together: three probes (the reset words and each word 32
+       counts up) measure the 2 x 2 steps, and up to two Newton steps from the best trial
+       follow, each rounded to the neighbour that the measured steps predict best. The
+       ranges (bottom 62 counts down and 65 up at 0.4 unit a count, top 49 down and 78 up
+       at 2/7 unit a count) cover the worst offset and span of run H's samples together,
+       -18 to +11 units of the bottom and -16 to +6 of the top, with margin.
+     - In run K the search ended within 0.07 LSB of both targets at 27 C in every sample,
+       after three probes and one or two Newton steps, with the words inside their ranges
+       (bottom 87 to 113, top 62 to 78). Unit tests run the search on a synthetic ladder with
+       known steps in both orders of its trials, with the steps doubled and with a word's
+       sign reversed, against the best of all 16,384 pairs.
    * - G5
      - Two-channel runs hold about 5 GB each, so two among seven single-channel runs pass
        the machine's 23 GB, and their power-up runs add about 57 CPU-minutes at two jobs

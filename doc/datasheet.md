@@ -17,7 +17,7 @@ rst_n        ready_sync <--      ^ vsw                          vss
 vdd 1.8 V --> caval_rail --> vsw (code buffers)
 ```
 
-caval_ctrl holds the code in a ten-bit register. The code buffers drive a binary tree of transmission gates that picks one tap of the string, and a two-stage Miller OTA buffers the tap at unity gain. The post-filter's corner lies near 1 kHz, as low as the 2 ms settling time allows. The code buffers run from vsw, a branch of the rail filtered to a corner of 33 Hz, so that the tree's gates do not couple the logic's ripple into the string.
+caval_ctrl holds the code in a ten-bit register and the two trim words of the window's ends in seven-bit registers. The code buffers drive a binary tree of transmission gates that picks one tap of the string, and a two-stage Miller OTA buffers the tap at unity gain. The post-filter's corner lies near 1 kHz, as low as the 2 ms settling time allows. The code buffers run from vsw, a branch of the rail filtered to a corner of 33 Hz, so that the tree's gates do not couple the logic's ripple into the string.
 
 ## Ports
 
@@ -138,7 +138,37 @@ A host that keeps the code across a brown-out therefore watches ready_sync: if i
 
 ## Offset and gain error
 
-Offset and gain error are reported untrimmed. They come from the window ladder (V(tap[0]) and V(tap[1024]) move with the resistor corner and temperature), the buffer's offset, and the divider that Rf (770 kOhm) forms with the pin's 1 GOhm, which lowers the output by about 0.08 %. The system calibrates both through the regulator's current monitor below the SiPM's breakdown, which measures the whole chain, DAC and regulator together. After that calibration what the DAC adds to the SiPM's overvoltage is its INL, its noise and its drift between calibrations, which the error budget below gives.
+Untrimmed, offset and gain error come from the window ladder (V(tap[0]) and V(tap[1024]) move with the resistor corner and temperature), the buffer's offset, and the divider that Rf (770 kOhm) forms with the pin's 1 GOhm, which lowers the output by about 0.08 %. Two ways remove them. The window ends can be trimmed once at wafer test (below), after which the output meets 0.750 V at code 0 and 1,023 steps to code 1023 within 0.5 LSB from 27 C to 80 C, and within 0.72 LSB at -40 C (below). Or the system calibrates offset and gain through the regulator's current monitor below the SiPM's breakdown, which measures the whole chain, DAC and regulator together. After either, what the DAC adds to the SiPM's overvoltage is its INL, its noise and, after a calibration, its drift between calibrations, which the error budget below gives.
+
+## Window-end trim
+
+Two trim words set the window's ends. trim_lo shunts portions of the ladder's bottom section at the vss end and trim_hi portions of its top section from vref; each bit shunts its own portion through a string of the ladder's own segments and a switch, so the bits add exactly, the steps follow the ladder over process and temperature, and the switches' resistance enters scaled down by 25 to 196 times. Both words rise with the ends. At the reset words (62 and 49) the ladder is the untrimmed 3 : 1 : 0.8. The ladder also returns the tree's junction leakage, which would otherwise narrow the window by about 2 LSB at ff and 80 C, with replicas of the tree's junctions on tap[0] and tap[1024].
+
+| Word | Reset | Range from reset | Step at code 0 | Step at code 1023 | Range at code 0 |
+|---|---|---|---|---|---|
+| trim_lo | 62 | -62 to +65 counts | +0.148 to +0.151 LSB a count | +0.066 to +0.067 LSB a count | -9.2 to +9.7 LSB |
+| trim_hi | 49 | -49 to +78 counts | +0.177 to +0.180 LSB a count | +0.236 to +0.240 LSB a count | -8.7 to +13.9 LSB |
+
+The steps are the means over the 32-count probes of the codes bench in run K. Each bit's step also carries the mismatch of its portion and string, which was not measured bit by bit; the search uses the steps measured on each die, and a single step was not checked against 0.25 LSB with mismatch.
+
+To trim a die at test, at 27 C and 1.8 V with vref at 1.2 V:
+
+1. Reset the part, or write trim_lo = 62 and trim_hi = 49, and measure the output at codes 0 and 1023 with the regulator's pin load.
+2. Write trim_lo = 94 and measure both codes, then trim_lo = 62 and trim_hi = 81 and measure them again. The three pairs give the four steps: how far each code moves for one count of each word.
+3. Solve the two offsets (code 0 from 0.750 V, and code 1023 less code 0 from 1023 x 244.14 uV) for both words together, starting from the best pair measured, and round each word down and up; keep the pair that the steps predict best. Write it, measure, and repeat the step once from the best pair measured.
+4. Store the best pair in the system's nonvolatile memory. Both registers return to their reset words whenever ready_sync falls, so the host writes them after every power-up, reset and brown-out, before the first code.
+
+The codes bench runs exactly this search in every codes run, on the transistors at the corner's process and mismatch sample, and then reads codes 0 and 1023 with the words it found at the corner's own temperature and supply. The rows trimmed_offset and trimmed_span hold both within 0.5 LSB; the offset misses it at ss_cold with mismatch (below).
+
+| Corner | Words found, trim_lo | trim_hi | Untrimmed at 27 C: offset, span | Trimmed at the corner: offset | span | Drift from 27 C: offset, span |
+|---|---|---|---|---|---|---|
+| tt, 5 samples (run K) | 87 to 96 | 64 to 78 | -10.38 to -6.45, +1.01 to +1.18 | -0.07 to +0.05 | -0.06 to +0.04 | 0.00, 0.00 |
+| ss_cold, 3 samples (run K) | 105 to 113 | 62 to 76 | -12.40 to -8.67, +2.60 to +2.76 | -0.72 to -0.40 | +0.02 to +0.08 | -0.76 to -0.47, +0.05 to +0.06 |
+| tt, no mismatch (run W) | 84 | 62 | -5.55, +0.99 | +0.07 | -0.08 | 0.00, 0.00 |
+| ss_cold, no mismatch (run W) | 100 | 58 | -7.25, +2.58 | -0.13 | +0.00 | -0.17, +0.05 |
+| ff_hot, no mismatch (run W) | 67 | 66 | -3.85, -0.54 | -0.03 | +0.17 | -0.00, +0.13 |
+
+Figures are in LSB from the codes bench, with the ladder and the tree from their schematics and the string, the buffer, the filter and the bias extracted. Run K is the CI run of commit 973b1a1, stopped after its tt samples and three of its ss_cold samples had finished; run W is one codes run at each corner without mismatch in the working tree that became that commit. The ff_hot samples have not finished in any run yet. At ss_cold one of the three samples misses the 0.5 LSB of the row trimmed_offset (-0.72 LSB), which stands on the pending list: their offset falls by 0.47 LSB to 0.76 LSB from 27 C to -40 C, by more than the 0.17 LSB of the corner without mismatch, which points at the buffer's mismatch offset; it was not traced. The untrimmed figures include about -1 mV from ngspice's gmin across the leakage replicas' junctions (note: Trimmed window at ff_hot), which a real junction does not carry at 27 C; the trim removes it with the rest.
 
 ## Error budget at the SiPM
 
@@ -149,6 +179,14 @@ The regulator multiplies every error and the noise of the reference by its gain.
 | tt | 1.240 mV, 31 uV, 5.83 uV | 37 mV, 0.92 mV, 175 uV | 62 mV, 1.53 mV, 291 uV |
 | ss_cold | 1.616 mV, 29 uV, 5.21 uV | 48 mV, 0.87 mV, 156 uV | 81 mV, 1.45 mV, 261 uV |
 | ff_hot | 1.247 mV, 58 uV, 6.51 uV | 37 mV, 1.73 mV, 195 uV | 62 mV, 2.89 mV, 325 uV |
+
+A die trimmed at test instead keeps the worse of its trimmed ends, plus the INL between them. The table sets the trimmed ends of run K (worst over its samples, above) beside the untrimmed and calibrated figures of run H, with run H's model INL over all codes added to the worse trimmed end as a bound (a trimmed line is furthest from the ideal at code 0 or code 1023); ff_hot takes run W's trimmed end, without mismatch, because its samples have not finished in run K.
+
+| Corner | At out: untrimmed, trimmed, calibrated | At the SiPM, gain 30: untrimmed, trimmed, calibrated | At the SiPM, gain 50: untrimmed, trimmed, calibrated |
+|---|---|---|---|
+| tt | 1.240 mV, 0.063 mV, 31 uV | 37 mV, 1.9 mV, 0.92 mV | 62 mV, 3.2 mV, 1.53 mV |
+| ss_cold | 1.616 mV, 0.206 mV, 29 uV | 48 mV, 6.2 mV, 0.87 mV | 81 mV, 10.3 mV, 1.45 mV |
+| ff_hot | 1.247 mV, 0.094 mV, 58 uV | 37 mV, 2.8 mV, 1.73 mV | 62 mV, 4.7 mV, 2.89 mV |
 
 After calibration the DAC moves the overvoltage by at most 2.9 mV at a gain of 50, a quarter of one LSB step there (12.2 mV), and its noise adds at most 0.33 mV rms. The untrimmed error is set by sample 1's buffer offset (the buffer's own draw in its block run) and the window's ends. At ff_hot the tree's junction leakage, fed from tap[1024] into tap[0], moves the taps by up to 0.5 mV and narrows the window, which the calibration removes. The leakage of the tree's p-well into its deep n-well, between the same two taps, is an estimate from the kit's junction parameters (about 0.1 nA at 80 C and far less at 27 C and below), not simulated, because the kit's diode model for that junction does not conserve current in ngspice; the model adds it to the window's ends, where it moves the output at code 0 by 14 uV and the span by -0.007 % at ff_hot (codes bench of run H, sample 1), and by far less at the other corners.
 
