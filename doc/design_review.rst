@@ -24,7 +24,8 @@ commit b5e854c with an empty HOME, 7 jobs on 8 cores, with the buffer, the filte
 bias drawn and extracted; run H0 is the same script on its parent with the drawn blocks,
 commit 6ace296, under `taskset -c 0-5` (6 jobs). Run P is the pair of two-core runs in the
 README (Sign-off cost). Run K is the CI run (`bash .ci/run`) in a fresh clone of commit
-973b1a1, with the trim, under `taskset -c 4-7` with an empty HOME (4 jobs), run S the
+973b1a1, with the trim, under `taskset -c 4-7` with an empty HOME (4 jobs), run L the CI run of commit 6a1f975
+(8 jobs, not finished when this was written), run S the
 trim_switches diagnostic of `make diagnostics` on the same commit, and run Q the pair of
 two-core runs of that commit and its parent in the README, stopped after 38.6 minutes.
 
@@ -475,11 +476,11 @@ two-core runs of that commit and its parent in the README, stopped after 38.6 mi
        span 2.20 LSB short at ff_hot (note: Trimmed window at ff_hot). The ladder now
        returns that current with junction replicas of the tree's devices on hi and lo.
      - Rows trimmed_offset and trimmed_span (project's own, within 0.5 LSB, 5 samples at
-       each corner). In run K (stopped before its ff_hot samples) the trimmed offset lies within
-       -0.07 to +0.05 LSB at tt and -0.72 to -0.40 LSB at ss_cold, and the span within -0.06 to
-       +0.08 LSB; one ss_cold sample misses the offset row, which stands on the pending list
-       (note: Trimmed offset at ss_cold with mismatch). Without mismatch (run W, the working
-       tree of that commit) ff_hot gives -0.03 and +0.17 LSB.
+       each corner). In the 14 codes runs of run L (CI of commit 6a1f975) that had finished
+       when this was written, the trimmed offset lies within -0.07 to +0.05 LSB at tt, -0.01
+       to +0.12 LSB at ff_hot and -0.72 to -0.30 LSB at ss_cold, and the span within -0.06 to
+       +0.18 LSB; two ss_cold samples miss the offset row, which stands on the pending list
+       (note: Trimmed offset at ss_cold with mismatch).
    * - G4
      - With vref fixed each trim section moves both window ends, so a word set from the
        offset alone shrinks the span by up to 8 LSB.
@@ -490,9 +491,9 @@ two-core runs of that commit and its parent in the README, stopped after 38.6 mi
        ranges (bottom 62 counts down and 65 up at 0.4 unit a count, top 49 down and 78 up
        at 2/7 unit a count) cover the worst offset and span of run H's samples together,
        -18 to +11 units of the bottom and -16 to +6 of the top, with margin.
-     - In run K the search ended within 0.07 LSB of both targets at 27 C in every sample,
+     - In runs K and L the search ended within 0.07 LSB of both targets at 27 C in every sample,
        after three probes and one or two Newton steps, with the words inside their ranges
-       (bottom 87 to 113, top 62 to 78). Unit tests run the search on a synthetic ladder with
+       (bottom 69 to 113, top 62 to 81). Unit tests run the search on a synthetic ladder with
        known steps in both orders of its trials, with the steps doubled and with a word's
        sign reversed, against the best of all 16,384 pairs.
    * - G5

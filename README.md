@@ -53,7 +53,7 @@ Run H is the CI run: `bash .ci/run` in a fresh clone of commit b5e854c beside th
 
 In run H all five configurations end SIGNOFF PASS: signoff/caval.toml with every row met and its three planted faults caught, and signoff/caval_string.toml, caval_ota.toml, caval_filter.toml and caval_bias.toml, each with DRC clean in Magic and KLayout, LVS matching in netgen, its own row met on the extracted block and its layout fault caught. The pending list still holds items of the project's own that no row of signoff covers: the two-core CI time (cost) and the operating points that need gmin stepping (convergence).
 
-The trim (commit 973b1a1) came after run H, so run H's figures are of the untrimmed design. Its CI run, run K, ran under `taskset -c 4-7` (4 jobs) and was stopped after its 90 taps runs and 10 of its 16 codes runs, to give the machine to run L, the CI run of commit 6a1f975, which lists the miss below as pending; run L had not finished when this was written. In run K the trimmed span met its row in every finished sample (-0.06 to +0.08 LSB), and the trimmed offset met it at tt (-0.07 to +0.05 LSB) but not at ss_cold, where one of three samples fell to -0.72 LSB (the others -0.48 and -0.40 LSB); the row trimmed_offset stands on the pending list. The datasheet (Window-end trim) gives the words, the steps and the drift.
+The trim (commit 973b1a1) came after run H, so run H's figures are of the untrimmed design. Its CI run, run K, ran under `taskset -c 4-7` (4 jobs) and was stopped after its 90 taps runs and 10 of its 16 codes runs, to give the machine to run L, the CI run of commit 6a1f975 (8 jobs), which lists the miss below as pending. Run L had not finished when this was written: 48 minutes after its start its taps runs and 14 of its 16 codes runs had finished. In those codes runs the trimmed span met its row in every sample (-0.06 to +0.18 LSB), and the trimmed offset met it at tt (-0.07 to +0.05 LSB) and ff_hot (-0.01 to +0.12 LSB) but not at ss_cold, where two of five samples fell to -0.72 LSB and -0.53 LSB; the row trimmed_offset stands on the pending list. The datasheet (Window-end trim) gives the words, the steps and the drift.
 
 ## Commands
 

@@ -138,7 +138,7 @@ A host that keeps the code across a brown-out therefore watches ready_sync: if i
 
 ## Offset and gain error
 
-Untrimmed, offset and gain error come from the window ladder (V(tap[0]) and V(tap[1024]) move with the resistor corner and temperature), the buffer's offset, and the divider that Rf (770 kOhm) forms with the pin's 1 GOhm, which lowers the output by about 0.08 %. Two ways remove them. The window ends can be trimmed once at wafer test (below), after which the output meets 0.750 V at code 0 and 1,023 steps to code 1023 within 0.5 LSB from 27 C to 80 C, and within 0.72 LSB at -40 C (below). Or the system calibrates offset and gain through the regulator's current monitor below the SiPM's breakdown, which measures the whole chain, DAC and regulator together. After either, what the DAC adds to the SiPM's overvoltage is its INL, its noise and, after a calibration, its drift between calibrations, which the error budget below gives.
+Untrimmed, offset and gain error come from the window ladder (V(tap[0]) and V(tap[1024]) move with the resistor corner and temperature), the buffer's offset, and the divider that Rf (770 kOhm) forms with the pin's 1 GOhm, which lowers the output by about 0.08 %. Two ways remove them. The window ends can be trimmed once at wafer test (below), after which the output meets 0.750 V at code 0 and 1,023 steps to code 1023 within 0.5 LSB from 27 C to 80 C, and within 0.72 LSB at -40 C in the samples run (below). Or the system calibrates offset and gain through the regulator's current monitor below the SiPM's breakdown, which measures the whole chain, DAC and regulator together. After either, what the DAC adds to the SiPM's overvoltage is its INL, its noise and, after a calibration, its drift between calibrations, which the error budget below gives.
 
 ## Window-end trim
 
@@ -162,13 +162,14 @@ The codes bench runs exactly this search in every codes run, on the transistors 
 
 | Corner | Words found, trim_lo | trim_hi | Untrimmed at 27 C: offset, span | Trimmed at the corner: offset | span | Drift from 27 C: offset, span |
 |---|---|---|---|---|---|---|
-| tt, 5 samples (run K) | 87 to 96 | 64 to 78 | -10.38 to -6.45, +1.01 to +1.18 | -0.07 to +0.05 | -0.06 to +0.04 | 0.00, 0.00 |
-| ss_cold, 3 samples (run K) | 105 to 113 | 62 to 76 | -12.40 to -8.67, +2.60 to +2.76 | -0.72 to -0.40 | +0.02 to +0.08 | -0.76 to -0.47, +0.05 to +0.06 |
+| tt, 5 samples (run L) | 87 to 96 | 64 to 78 | -10.38 to -6.45, +1.01 to +1.18 | -0.07 to +0.05 | -0.06 to +0.04 | 0.00, 0.00 |
+| ss_cold, 5 samples (run L) | 105 to 113 | 62 to 76 | -12.40 to -8.67, +2.60 to +2.77 | -0.72 to -0.30 | +0.02 to +0.11 | -0.76 to -0.24, +0.05 to +0.06 |
+| ff_hot, 4 samples (run L) | 69 to 79 | 66 to 81 | -8.31 to -4.20, -0.53 to -0.35 | -0.01 to +0.12 | +0.08 to +0.18 | +0.01 to +0.16, +0.13 to +0.14 |
 | tt, no mismatch (run W) | 84 | 62 | -5.55, +0.99 | +0.07 | -0.08 | 0.00, 0.00 |
 | ss_cold, no mismatch (run W) | 100 | 58 | -7.25, +2.58 | -0.13 | +0.00 | -0.17, +0.05 |
 | ff_hot, no mismatch (run W) | 67 | 66 | -3.85, -0.54 | -0.03 | +0.17 | -0.00, +0.13 |
 
-Figures are in LSB from the codes bench, with the ladder and the tree from their schematics and the string, the buffer, the filter and the bias extracted. Run K is the CI run of commit 973b1a1, stopped after its tt samples and three of its ss_cold samples had finished; run W is one codes run at each corner without mismatch in the working tree that became that commit. The ff_hot samples have not finished in any run yet. At ss_cold one of the three samples misses the 0.5 LSB of the row trimmed_offset (-0.72 LSB), which stands on the pending list: their offset falls by 0.47 LSB to 0.76 LSB from 27 C to -40 C, by more than the 0.17 LSB of the corner without mismatch, which points at the buffer's mismatch offset; it was not traced. The untrimmed figures include about -1 mV from ngspice's gmin across the leakage replicas' junctions (note: Trimmed window at ff_hot), which a real junction does not carry at 27 C; the trim removes it with the rest.
+Figures are in LSB from the codes bench, with the ladder and the tree from their schematics and the string, the buffer, the filter and the bias extracted. Run L is the CI run of commit 6a1f975 (8 jobs), whose figures here are those of the codes runs that had finished 48 minutes after its start (5 samples at tt and ss_cold, 4 at ff_hot); run W is one codes run at each corner without mismatch in the working tree of commit 973b1a1, the same circuit. At ss_cold two of the five samples miss the 0.5 LSB of the row trimmed_offset (-0.72 LSB and -0.53 LSB), which stands on the pending list: their offset falls by 0.24 LSB to 0.76 LSB from 27 C to -40 C, a spread from sample to sample around the 0.17 LSB of the corner without mismatch, which points at the buffer's mismatch offset; it was not traced. The untrimmed figures include about -1 mV from ngspice's gmin across the leakage replicas' junctions (note: Trimmed window at ff_hot), which a real junction does not carry at 27 C; the trim removes it with the rest.
 
 ## Error budget at the SiPM
 
@@ -180,13 +181,13 @@ The regulator multiplies every error and the noise of the reference by its gain.
 | ss_cold | 1.616 mV, 29 uV, 5.21 uV | 48 mV, 0.87 mV, 156 uV | 81 mV, 1.45 mV, 261 uV |
 | ff_hot | 1.247 mV, 58 uV, 6.51 uV | 37 mV, 1.73 mV, 195 uV | 62 mV, 2.89 mV, 325 uV |
 
-A die trimmed at test instead keeps the worse of its trimmed ends, plus the INL between them. The table sets the trimmed ends of run K (worst over its samples, above) beside the untrimmed and calibrated figures of run H, with run H's model INL over all codes added to the worse trimmed end as a bound (a trimmed line is furthest from the ideal at code 0 or code 1023); ff_hot takes run W's trimmed end, without mismatch, because its samples have not finished in run K.
+A die trimmed at test instead keeps the worse of its trimmed ends, plus the INL between them. The table sets the trimmed ends of run L (worst over its samples, above) beside the untrimmed and calibrated figures of run H, with run H's model INL over all codes added to the worse trimmed end as a bound (a trimmed line is furthest from the ideal at code 0 or code 1023).
 
 | Corner | At out: untrimmed, trimmed, calibrated | At the SiPM, gain 30: untrimmed, trimmed, calibrated | At the SiPM, gain 50: untrimmed, trimmed, calibrated |
 |---|---|---|---|
 | tt | 1.240 mV, 0.063 mV, 31 uV | 37 mV, 1.9 mV, 0.92 mV | 62 mV, 3.2 mV, 1.53 mV |
 | ss_cold | 1.616 mV, 0.206 mV, 29 uV | 48 mV, 6.2 mV, 0.87 mV | 81 mV, 10.3 mV, 1.45 mV |
-| ff_hot | 1.247 mV, 0.094 mV, 58 uV | 37 mV, 2.8 mV, 1.73 mV | 62 mV, 4.7 mV, 2.89 mV |
+| ff_hot | 1.247 mV, 0.130 mV, 58 uV | 37 mV, 3.9 mV, 1.73 mV | 62 mV, 6.5 mV, 2.89 mV |
 
 After calibration the DAC moves the overvoltage by at most 2.9 mV at a gain of 50, a quarter of one LSB step there (12.2 mV), and its noise adds at most 0.33 mV rms. The untrimmed error is set by sample 1's buffer offset (the buffer's own draw in its block run) and the window's ends. At ff_hot the tree's junction leakage, fed from tap[1024] into tap[0], moves the taps by up to 0.5 mV and narrows the window, which the calibration removes. The leakage of the tree's p-well into its deep n-well, between the same two taps, is an estimate from the kit's junction parameters (about 0.1 nA at 80 C and far less at 27 C and below), not simulated, because the kit's diode model for that junction does not conserve current in ngspice; the model adds it to the window's ends, where it moves the output at code 0 by 14 uV and the span by -0.007 % at ff_hot (codes bench of run H, sample 1), and by far less at the other corners.
 
