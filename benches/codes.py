@@ -83,8 +83,8 @@ def read_trim(folder):
     return searched, jacobian, words, trim.errors(*table[-1, 3:5])
 
 
-def trim_figures(folder):
-    trials, jacobian, words, error = read_trim(folder)
+def trim_figures(trim_run):
+    trials, jacobian, words, error = trim_run
     untrimmed, searched = trials.error(trim.RESET), trials.error(words)
     first, last = np.array([[1, 0], [1, 1]]) @ jacobian
     return {
@@ -103,9 +103,9 @@ def trim_figures(folder):
     }
 
 
-def model_trim_figures(parameters, folder):
+def model_trim_figures(parameters, trim_run):
     """The model's own words from the same search, and the model at the transistors' words against their readback."""
-    _, _, words, readback = read_trim(folder)
+    _, _, words, readback = trim_run
 
     # The model's ladder leaves the tub out, as the whole DAC does, and its block runs are made at
     # the corner, so its words are those of a die trimmed at the corner's temperature and supply.
@@ -229,8 +229,9 @@ def main():
         whole = read_whole(folder)
         with np.errstate(all="raise"):
             results = figures(parameters, whole)
-        results.update(trim_figures(folder))
-        results.update(model_trim_figures(parameters, folder))
+        trim_run = read_trim(folder)
+        results.update(trim_figures(trim_run))
+        results.update(model_trim_figures(parameters, trim_run))
         if not np.isfinite(list(results.values())).all():
             raise RunError(f"{folder}: a figure is not finite")
     except (RunError, BadInput, FloatingPointError, ValueError) as error:

@@ -46,23 +46,18 @@ def simulate(name, folder, header, netlist, parameters=None, outputs=()):
                               stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
     after = os.times()
     seconds = after.children_user + after.children_system - before.children_user - before.children_system
-    check_log(name, log)
+    text = log.read_text(errors="replace")
+    errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+    if errors:
+        raise RunError(f"{name} run failed: {errors[0][:160]}; see {log}")
     if done.returncode != 0:
         raise RunError(f"{name} run failed: ngspice exited with {done.returncode}; see {log}")
+    if "Transient op finished" in text:
+        raise RunError(f"{name} run failed: its operating point came only from the transient fallback; see {log}")
     for output in outputs:
         if not (folder / output).is_file():
             raise RunError(f"{name} run wrote no {output}; see {log}")
     return seconds
-
-
-def check_log(name, log):
-    """Fail on an error line of a run's log, or on an operating point that fell back to a transient."""
-    text = Path(log).read_text(errors="replace")
-    errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
-    if errors:
-        raise RunError(f"{name} run failed: {errors[0][:160]}; see {log}")
-    if "Transient op finished" in text:
-        raise RunError(f"{name} run failed: its operating point came only from the transient fallback; see {log}")
 
 
 def number(field, where):

@@ -101,9 +101,14 @@ class Trials:
         return min(self.ends, key=lambda words: (worst(self.error(words)), words))
 
 
+def probes(reset=RESET, probe=PROBE):
+    """The reset words, then each word a probe's count up."""
+    return [tuple(reset), (reset[0] + probe, reset[1]), (reset[0], reset[1] + probe)]
+
+
 def steps(trials, reset=RESET, probe=PROBE):
     """Error per word count of each word, from the probes one word either side of reset."""
-    words = [tuple(reset), (reset[0] + probe, reset[1]), (reset[0], reset[1] + probe)]
+    words = probes(reset, probe)
     missing = [pair for pair in words if pair not in trials.ends]
     if missing:
         raise TrimError(f"no trial at words {missing[0]}, so the steps cannot be measured")
@@ -132,7 +137,7 @@ def search(measure, reset=RESET, probe=PROBE, rounds=ROUNDS):
     measure returns the outputs at codes 0 and 1023 in V for a pair of words.
     """
     trials = Trials()
-    for words in [tuple(reset), (reset[0] + probe, reset[1]), (reset[0], reset[1] + probe)]:
+    for words in probes(reset, probe):
         trials.add(words, *measure(words))
     jacobian = steps(trials, reset, probe)
     for _ in range(rounds):
