@@ -360,8 +360,9 @@ two-core runs of that commit and its parent in the README, stopped after 38.6 mi
        ready_sync reads high, and fails unless it does before the write.
      - startup bench, row power_on, at both ramps and every corner. Run G: 1.60 to
        5.06 LSB below tap[0] in all six runs (was 69.5 LSB above at ss_cold with the 1 ms
-       ramp). Runs with a 10 ms ramp at ss_cold and ff_hot outside CI give 2.14 and
-       1.35 LSB below it (Crossings).
+       ramp). Runs with a 10 ms ramp at ss_cold and ff_hot outside CI, with the
+       schematic bias, give 2.14 and 1.35 LSB below it (Crossings). With the drawn bias
+       the 10 ms ramp at ff_hot fails, with ready latching before the bias is up.
    * - E2
      - The model bench swept the whole DAC through the same 32 codes as the codes bench,
        at the same corner and seed, nine more whole-DAC runs.

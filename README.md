@@ -37,7 +37,7 @@ Run H is the CI run: `bash .ci/run` in a fresh clone of commit b5e854c beside th
 | Buffer phase margin | at least 55 | 76.6 | deg | ss_cold (81.1 at tt, 77.1 at ff_hot) | met |
 | Output at mid-code 4 ms after the supply ramp | 0.870 to 0.880 | 0.87401 to 0.87455 | V | both ramps, every corner | met |
 | Highest output before the first accepted write, above tap[0] | at most 0.5 | -2.06 | LSB | ff_hot, 1 ms ramp (-2.55 at tt, -4.54 at ss_cold, both with the 1 ms ramp) | met at both ramps and every corner |
-| Current from the 1.8 V rail at mid-code | at most 60 | 27.43 | uA | tt | met |
+| Supply current, idle, code 512, clock stopped | at most 60 | 27.43 | uA | tt | met |
 | Output error at written codes, typical corner | at most 2.5 | 0.95 | mV | tt | met, on caval |
 | Output error at written codes, every corner | at most 2.5 | 1.09 | mV | ss_cold (1.02 at ff_hot) | met, on caval |
 | Settling after ten full-scale writes 10 us apart | at most 2 | 1.569 | ms | ss_cold (1.293 at tt, 1.028 at ff_hot) | met |

@@ -34,11 +34,11 @@ Every run converged without gmin stepping except the loop run at ss_cold_passive
 
 ## Power-up at the slowest ramp
 
-With the power-up hold, the buffer is released once vsw has passed vref, whatever the ramp, and vsw only rises after that. A ramp much slower than the rail's 4.8 ms time constant is therefore the worst case, because the buffer then starts with vsw and the supply closest to the release level, at about 1.2 V (Release level of the power-up hold). The startup bench was run once at ss_cold and ff_hot with a 10 ms ramp, twice the rail's time constant, outside CI (`signoff sim signoff/caval.toml startup --corner ss_cold,ff_hot --at ramp_us=10000 --samples 0`, commit 0a130de, schematic with the extracted string and the extracted kit cells).
+With the power-up hold and caval_bias from its schematic, the buffer is released once vsw has passed vref, whatever the ramp, and vsw only rises after that. A ramp much slower than the rail's 4.8 ms time constant is therefore the worst case, because the buffer then starts with vsw and the supply closest to the release level, at about 1.2 V (Release level of the power-up hold). The startup bench was run once at ss_cold and ff_hot with a 10 ms ramp, twice the rail's time constant, outside CI (`signoff sim signoff/caval.toml startup --corner ss_cold,ff_hot --at ramp_us=10000 --samples 0`, commit 0a130de, schematic with the extracted string and the extracted kit cells).
 
 | Corner | ready (ms) | Highest output before the write, above tap[0] (LSB) | Output 4 ms after the ramp (V) |
 |---|---|---|---|
 | ss_cold | 7.81 | -2.14 | 0.87407 |
 | ff_hot | 6.11 | -1.35 | 0.87465 |
 
-Both meet the power-on row (at most 0.5 LSB) and the startup row. ready rises at vdd near 1.27 V at ss_cold and 1.21 V at ff_hot, and the output then climbs to code 0 from below. Both runs start from rest.
+Both meet the power-on row (at most 0.5 LSB) and the startup row. ready rises at vdd near 1.27 V at ss_cold and 1.21 V at ff_hot, and the output then climbs to code 0 from below. Both runs start from rest. They are of the schematic bias. With the drawn bias, the 10 ms ramp at ff_hot fails, because ready latches before the bias is up (Release level of the power-up hold).

@@ -26,7 +26,7 @@ caval_ctrl holds the code in a ten-bit register and the two trim words of the wi
 | vdd | supply | 1.62 V to 1.98 V | analog and logic supply, shared with the readout logic |
 | vss | ground | 0 V | |
 | vref | input | 1.2 V | reference for the window ladder, about 1 uA |
-| clk | input | CMOS, vdd | front-end clock, 25 ns period; it needs to run only around writes |
+| clk | input | CMOS, vdd | front-end clock, 25 ns period; it must be stopped between writes to meet the 60 uA supply current at typical, and a clock that runs continuously exceeds it |
 | rst_n | input | CMOS, vdd | asynchronous reset, active low; clears the code and ready_sync |
 | we | input | CMOS, vdd | write enable, sampled on the rising edge of clk |
 | addr0, addr1 | input | CMOS, vdd | register address, sampled with we: 0 code, 1 trim_lo, 2 trim_hi, 3 none |
@@ -74,7 +74,7 @@ Every figure below is from run H, the CI run (`bash .ci/run`) of commit b5e854c,
 | Buffer phase margin, worst of codes 0, 512, 1023 | at least 55 | 81.1 | 76.6 | 77.1 | deg | mixed |
 | Output 4 ms after a supply ramp of 1 us and of 1 ms, code 512 | 0.870 to 0.880 | 0.8742 | 0.8740 | 0.8745 | V | mixed |
 | Highest output before the first write, above tap[0], worse ramp | at most 0.5 | -2.55 | -4.54 | -2.06 | LSB | mixed |
-| Supply current, idle, code 512 | at most 60 | 27.43 | | | uA | mixed |
+| Supply current, idle, code 512, clock stopped | at most 60 | 27.43 | | | uA | mixed |
 | Output error at written codes 1023, 0 and 512 | at most 2.5 | 0.95 | 1.09 | 1.02 | mV | mixed |
 | Model's worst INL at the 32 codes against the transistors, 5 samples | at most 0.15 | 0.0022 | 0.0063 | 0.0019 | LSB | model |
 | Model's untrimmed offset at code 0, no mismatch | -2.5 to 2.5 | -0.72 | | | mV | model |
@@ -106,13 +106,13 @@ The curves come from run H (`make plots RUN=build/signoff/caval` in its clone dr
 
 ## Power-up
 
-The code register holds code 0, the lowest SiPM bias, from the moment the supply rises, whatever state its flops wake in. Until ready rises, caval_bias holds the buffer off with its output at vss and bypasses the rail filter, so that vsw, the code buffers' supply, follows vdd. ready latches high once the bias current is established, vref is present and vsw has passed vref, and it falls again only if the bias or vref is lost. While ready is low it clears the synchroniser and, through ready_sync, the register. The output therefore stays at vss until vsw is up and the tree passes tap[0], then climbs through the post-filter to V(tap[0]) from below, and stays below V(tap[0]) until the first accepted write for any supply ramp. rst_n is not needed at power-up, and it can clear the code at any time.
+The code register holds code 0, the lowest SiPM bias, from the moment the supply rises, whatever state its flops wake in. Until ready rises, caval_bias holds the buffer off with its output at vss and bypasses the rail filter, so that vsw, the code buffers' supply, follows vdd. ready latches high once the bias current is established, vref is present and vsw has passed vref in supply ramps of 1 ms or faster. At ff and 80 C in slower ramps it can latch at a supply well below 1 V, before the bias current is established. ready falls again only if the bias or vref is lost. While ready is low it clears the synchroniser and, through ready_sync, the register. The output therefore stays at vss until vsw is up and the tree passes tap[0], then climbs through the post-filter to V(tap[0]) from below, and stays below V(tap[0]) until the first accepted write for supply ramps of 1 us to 1 ms at every corner. At ff and 80 C in slower ramps the output rises above V(tap[0]) before the first write and settles to it from above. rst_n is not needed at power-up, and it can clear the code at any time.
 
-ready rises once vsw passes about 1.2 V. In a fast ramp that is 6 us to 27 us after the ramp, while the bypass charges the rail's reservoir. In a slow ramp it is when vdd itself passes 1.2 V to 1.5 V (release diagnostic on commit 0a130de, schematic, Release level of the power-up hold). In the 1 ms ramp the output rises to about 0.1 V at ff_hot and 0.04 V at tt while the supply is near 0.6 V, before the hold's switches conduct, and returns to vss, far below tap[0]. vref must be present before or with vdd. A reference that comes up later keeps the buffer held until it passes about one transistor threshold.
+ready rises once vsw passes about 1.2 V. In a fast ramp that is 6 us to 27 us after the ramp, while the bypass charges the rail's reservoir. In a slow ramp it is when vdd itself passes 1.2 V to 1.5 V (release diagnostic on commit 0a130de, schematic, Release level of the power-up hold), except at ff and 80 C in ramps slower than 1 ms, where ready can rise long before vsw reaches vref, as above. In the 1 ms ramp the output rises to about 0.1 V at ff_hot and 0.04 V at tt while the supply is near 0.6 V, before the hold's switches conduct, and returns to vss, far below tap[0]. vref must be present before or with vdd. A reference that comes up later keeps the buffer held until it passes about one transistor threshold.
 
 A host should power up as follows:
 
-1. Ramp vdd with vref present (ramps of 1 us, 1 ms and 10 ms are simulated).
+1. Ramp vdd with vref present (ramps of 1 us and 1 ms meet this at every corner; at ff and 80 C ramps of 2 ms and slower fail it, as above).
 2. Run the clock in bursts of two periods until ready_sync reads high. ready rises 4.9 us to 26 us after the start of a 1 us ramp (run H: 4.9 us at ff_hot, 9.9 us at tt, 26.2 us at ss_cold), and 0.66 ms to 0.90 ms into a 1 ms ramp, once vsw passes vref.
 3. Write the code with a burst of two periods, we high for the second edge.
 4. Allow 2 ms for the output to settle before the regulator's output is used.

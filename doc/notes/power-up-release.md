@@ -43,3 +43,7 @@ Fix: an NMOS with its gate on sense holds cmp at vss until the core runs, so tha
 A third failure showed in the CI run of commit 085eebc, which was stopped after its codes runs. At ff_hot in mismatch samples 1, 3 and 5 every operating point of the codes sweep, and of the buffer's block deck, needed dynamic gmin stepping, and one sweep was still running after 25 minutes against signoff's limit of 30 for a run. The same block deck with the old caval_bias converged directly, and so did the new one with the buffer placed before the bias, so the new devices had moved the draws into a case that Newton could not start. The comparator's tail and mirror nodes started at 0 V, with 1.98 V on the gate of the vsw side of the pair.
 
 Fix: caval_bias starts the pair's tail at vdd - 0.8 V and its mirror at vdd - 0.6 V (the solution at ff_hot is 1.18 V and 1.37 V). The buffer's block decks of ff_hot samples 1, 2, 3 and 5, ss_cold sample 1 and tt sample 1 from that run then converge directly. The startup bench clears both start values with its other rest values.
+
+A fourth failure is not fixed. With caval_bias drawn, at ff and 80 C in supply ramps of 2 ms and slower, ready latches with the supply well below 1 V, the bias current a small fraction of its final value and vsw far below vref. The bypass then opens early, vsw lags the supply, the tree passes a tap near the top of the window, and the released buffer carries it into the filter, so that the output rises above V(tap[0]) before the first write and settles to it from above. The register holds code 0 throughout. These ramps were run outside CI and no run of them is kept. The schematic bias latched at vdd 1.21 V in the 10 ms ramp at ff_hot (Crossings, commit 0a130de).
+
+Cause: at ff and 80 C, sense falls to vss near vdd = 0.3 V, before the core runs, and turns MC7 off while the comparator cannot yet work. ok then reads high together with sharp and refok, and the latch sets as soon as its inverters have gain. The circuit was left as it is. The startup bench runs the 1 us and 1 ms ramps, where the power-on row is met, and the datasheet gives the power-up sequence for those ramps only.
