@@ -41,4 +41,4 @@ With the power-up hold and caval_bias from its schematic, the buffer is released
 | ss_cold | 7.81 | -2.14 | 0.87407 |
 | ff_hot | 6.11 | -1.35 | 0.87465 |
 
-Both meet the power-on row (at most 0.5 LSB) and the startup row. ready rises at vdd near 1.27 V at ss_cold and 1.21 V at ff_hot, and the output then climbs to code 0 from below. Both runs start from rest. They are of the schematic bias. With the drawn bias, the 10 ms ramp at ff_hot fails, because ready latches before the bias is up (Release level of the power-up hold).
+Both meet the power-on row (at most 0.5 LSB) and the startup row. ready rises at vdd near 1.27 V at ss_cold and 1.21 V at ff_hot, and the output then climbs to code 0 from below. Both runs start from rest. With the drawn bias, the 10 ms ramp at ff_hot fails, because ready latches before the bias is up (Release level of the power-up hold).

@@ -46,4 +46,4 @@ Fix: caval_bias starts the pair's tail at vdd - 0.8 V and its mirror at vdd - 0.
 
 A fourth failure is not fixed. With caval_bias drawn, at ff and 80 C in supply ramps of 2 ms and slower, ready latches with the supply well below 1 V, the bias current a small fraction of its final value and vsw far below vref. The bypass then opens early, vsw lags the supply, the tree passes a tap near the top of the window, and the released buffer carries it into the filter, so that the output rises above V(tap[0]) before the first write and settles to it from above. The register holds code 0 throughout. These ramps were run outside CI and no run of them is kept. The schematic bias latched at vdd 1.21 V in the 10 ms ramp at ff_hot (Crossings, commit 0a130de).
 
-Cause: at ff and 80 C, sense falls to vss near vdd = 0.3 V, before the core runs, and turns MC7 off while the comparator cannot yet work. ok then reads high together with sharp and refok, and the latch sets as soon as its inverters have gain. The circuit was left as it is. The startup bench runs the 1 us and 1 ms ramps, where the power-on row is met, and the datasheet gives the power-up sequence for those ramps only.
+Cause: at ff and 80 C, sense falls to vss near vdd = 0.3 V, before the core runs, and turns MC7 off while the comparator cannot yet work. ok then reads high together with sharp and refok, and the latch sets as soon as its inverters have gain. The startup bench runs the 1 us and 1 ms ramps, where the power-on row is met, and the datasheet gives the power-up sequence for those ramps only.
