@@ -12,9 +12,10 @@ FLOW_SOURCES := flow/run.sh flow/config.mk flow/caval_ctrl.sdc flow/post_cts.tcl
 
 
 BENCHES := taps codes psrr noise settle loop startup current function rewrite logic flow
-# One signoff job a core, and no more whole-DAC runs than memory holds at about 3 GB each
+# One signoff job a core, and no more whole-DAC runs than memory holds at 4 GB each (4,000,000 kB
+# of MemTotal): a whole-DAC run peaks at 3,720,644 kB (VmHWM of the startup bench at tt)
 CORES := $(shell nproc)
-MEMORY_JOBS := $(shell awk '/^MemTotal/ {print int($$2 / 3145728)}' /proc/meminfo)
+MEMORY_JOBS := $(shell awk '/^MemTotal/ {print int($$2 / 4000000)}' /proc/meminfo)
 SIGNOFF_JOBS ?= $(shell jobs=$(CORES); [ $(MEMORY_JOBS) -lt $$jobs ] && jobs=$(MEMORY_JOBS); [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 
 .PHONY: all jobs netlists layout flow layout-plot plots sim test diagnostics smoke dips crossings model clean

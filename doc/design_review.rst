@@ -531,12 +531,13 @@ two-core runs of that commit and its parent in the README, stopped after 38.6 mi
        the slowest codes runs past signoff's 30-minute limit.
      - high
      - `make test` takes its job count from the cores that nproc reports (which follows
-       taskset) and from memory at about 3 GB a whole-DAC run, and `make jobs` prints it.
+       taskset) and from memory at 4 GB a whole-DAC run (3 GB until the runs grew to 3.7 GB;
+       note Slow operating points and out-of-memory runs), and `make jobs` prints it.
        A unit test holds two cores to two jobs and one core to one.
      - Covered by run P (README, Sign-off cost): the two-core CI of commit b5e854c (2 jobs)
        beside its parent fd47e6a (7 jobs), started together on two cores each and stopped
        after 78 minutes. The taps bench, which the drawn blocks do not enter, finished in
        29.3 minutes against 58.3 (36 s against 257 s a run), and this commit had finished 15
        of its 16 codes runs when the parent had finished none. Neither run reached its end,
-       so the 100-minute two-core target stays on the pending list (cost). `make jobs` prints
-       7 on this 8-core machine and 2 under `taskset -c 0,1`.
+       so the 100-minute two-core target stays on the pending list (cost). `make jobs` printed
+       7 on this 8-core machine (6 since the 4 GB figure) and 2 under `taskset -c 0,1`.

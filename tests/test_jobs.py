@@ -8,6 +8,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# peak resident memory of one whole-DAC run (VmHWM of the startup bench at tt), in kB
+RUN_PEAK_KB = 3720644
+
 
 def jobs(*prefix, extra=None):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_JOBS"}
@@ -17,17 +20,26 @@ def jobs(*prefix, extra=None):
     return int(done.stdout.strip())
 
 
-def memory_jobs():
+def memory_kb():
     for line in Path("/proc/meminfo").read_text().splitlines():
         if line.startswith("MemTotal:"):
-            return int(line.split()[1]) // 3145728
+            return int(line.split()[1])
     pytest.fail("/proc/meminfo has no MemTotal")
+
+
+def memory_jobs():
+    return memory_kb() // 4000000
 
 
 def test_job_count_follows_cores_and_memory():
     count = jobs()
     print(f"jobs: {count} on {os.cpu_count()} cores and room for {memory_jobs()} whole-DAC runs")
     assert count == max(1, min(len(os.sched_getaffinity(0)), memory_jobs()))
+
+
+def test_the_job_count_fits_in_memory():
+    count = jobs()
+    assert count == 1 or count * RUN_PEAK_KB < memory_kb()
 
 
 def test_two_cores_give_two_jobs():

@@ -67,7 +67,7 @@ On a fresh machine, `bash .ci/run` installs the packages and runs `make test`, w
 | `make layout` | Draws caval_string, caval_ota, caval_filter and caval_bias from their scripts under layout/ into build/layout/ |
 | `make flow` | The OpenROAD flow alone, and the routed netlist as SPICE |
 | `make test` | What CI runs: the unit tests, then `signoff run` whole on signoff/caval.toml and on the four blocks' configurations, then the open items of signoff/pending |
-| `make jobs` | Prints the job count that `make test` gives signoff: the cores that nproc reports (which follows taskset), but no more than one job for each 3 GB of memory; `SIGNOFF_JOBS=N` sets it |
+| `make jobs` | Prints the job count that `make test` gives signoff: the cores that nproc reports (which follows taskset), but no more than one job for each 4 GB of memory, because a whole-DAC run peaks at 3.7 GB; `SIGNOFF_JOBS=N` sets it |
 | `make sim` | The quick look: every bench once at tt without mismatch, then their table |
 | `make model` | Runs outside CI: the codes bench at the three corners with mismatch samples 1 and 2, then the model's page (Error and noise model) from its runs |
 | `make layout-plot` | Redraws doc/img/caval_string.png, caval_ota.png, caval_filter.png and caval_bias.png from the GDS with KLayout |
